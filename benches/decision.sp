@@ -1,0 +1,24 @@
+kregfront replica-threshold decisions, code 12, alternating bits
+.include ../circuits/kregfront.sp
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bits_drive bits_drive zero zero high high zero zero fixture
+
+* 250 Mb/s 1010 pattern on bits 3 and 2, comparator clocked 3.0 ns behind each bit
+vbits bits_drive 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
+vclk_cmp clk_cmp_drive 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
+vhigh high 0 {vdd}
+vzero zero 0 0
+
+.control
+save v(vdd) v(clk_cmp) v(xbench.bit3) v(ref) v(out) v(dout)
+tran 20p 72n
+let sent = v(xbench.bit3)
+let difference = v(ref) - v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt v(vdd) v(clk_cmp) sent difference v(dout)
+.endc
+.end

@@ -1,0 +1,253 @@
+"""Figures from the curves that the testbenches write with ngspice's wrdata."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that cannot be taken from the data it was given."""
+
+
+# wrdata files
+
+def read_wrdata(path):
+    """Read a file written with wr_singlescale and wr_vecnames.
+
+    A name that appears twice in the header is a complex vector (real, imaginary).
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header {header}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+
+    vectors = {header[0]: data[:, 0]}
+    column = 1
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return vectors
+
+
+def _need(vectors, *names):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"missing vectors {missing}; have {sorted(vectors)}")
+    return [vectors[name] for name in names]
+
+
+def _log_interp(freq, values, at):
+    if at < freq[0] or at > freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return np.interp(math.log10(at), np.log10(freq), values)
+
+
+def _first_crossing(freq, values, level):
+    """Frequency where values first fall through level, interpolated on a log axis."""
+    below = np.nonzero(values < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"no crossing of {level:g} inside the sweep")
+    index = below[0]
+    x0, x1 = math.log10(freq[index - 1]), math.log10(freq[index])
+    y0, y1 = values[index - 1], values[index]
+    return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+# transimpedance and bandwidth
+
+def transimpedance(freq, zt, reference_hz=1e6):
+    """Low-frequency transimpedance in dBOhm and its -3 dB bandwidth in MHz."""
+    freq = np.asarray(freq, dtype=float)
+    gain_db = 20 * np.log10(np.abs(zt))
+    zt_db = _log_interp(freq, gain_db, reference_hz)
+    bw_hz = _first_crossing(freq, gain_db, zt_db - 3.0)
+    return zt_db, bw_hz / 1e6
+
+
+def magnitude_db_at(freq, response, at):
+    """Magnitude of a complex response in dB at one frequency."""
+    freq = np.asarray(freq, dtype=float)
+    return _log_interp(freq, 20 * np.log10(np.abs(response)), at)
+
+
+# loop stability
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees of a return ratio that is positive and real at low frequency."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if abs(loop_gain[0]) <= 1:
+        raise MeasureError(f"loop gain {abs(loop_gain[0]):.3g} is not above 1 at {freq[0]:g} Hz")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain starts at {phase[0]:.1f} degrees; the return ratio has the wrong sign")
+    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    unity_hz = _first_crossing(freq, magnitude_db, 0.0)
+    return 180.0 + _log_interp(freq, phase, unity_hz), unity_hz
+
+
+def double_injection(va, vb, ia, injected=1.0):
+    """Return ratio at a loop break from a voltage run and a current run.
+
+    Voltage run: a series source sets vb - va, with a on the driving side and b on
+    the loaded side. Current run: the source is shorted and a current is injected
+    at the break, of which ia flows into the driving side.
+    """
+    va, vb, ia = (np.asarray(vector, dtype=complex) for vector in (va, vb, ia))
+    if np.any(vb == 0) or np.any(ia == injected):
+        raise MeasureError("the break carries no signal on one side")
+    voltage_ratio = -va / vb
+    current_ratio = ia / (injected - ia)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def worst(figures):
+    """The least of several named figures, with its name."""
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    name = min(figures, key=figures.get)
+    return name, figures[name]
+
+
+# noise
+
+def average_noise(freq, density, low_hz=1e6, high_hz=200e6):
+    """Power average of a noise density over a band, in the density's unit."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq[0] > low_hz * 1.001 or freq[-1] < high_hz * 0.999:
+        raise MeasureError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover the band")
+    inside = (freq > low_hz) & (freq < high_hz)
+    grid = np.concatenate(([low_hz], freq[inside], [high_hz]))
+    power = np.interp(np.log10(grid), np.log10(freq), density ** 2)
+    return math.sqrt(np.trapezoid(power, grid) / (high_hz - low_hz))
+
+
+# start-up
+
+def startup(time, vreg, target, tolerance=0.02):
+    """Settling time (s) into a band around the target and overshoot above it (V).
+
+    A run that ends outside the band gets a settling time one microsecond past its end.
+    """
+    time = np.asarray(time, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if target <= 0:
+        raise MeasureError(f"target {target:g} V is not positive")
+    overshoot = max(0.0, float(np.max(vreg)) - target)
+    outside = np.nonzero(np.abs(vreg - target) > tolerance * target)[0]
+    if len(outside) == 0:
+        return float(time[0]), overshoot
+    last = outside[-1]
+    if last == len(time) - 1:
+        return float(time[-1]) + 1e-6, overshoot
+    return float(time[last + 1]), overshoot
+
+
+# supply power
+
+def average_power(time, supply_voltage, supply_current, start, stop):
+    """Mean power drawn between two times; the current is positive into the circuit."""
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    power = np.interp(grid, time, np.asarray(supply_voltage) * np.asarray(supply_current))
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+# logic levels
+
+def logic_word(levels, vdd, bits_msb_first):
+    """Decode analog levels of a bus into an integer; a level near mid-rail is not a bit."""
+    word = 0
+    for name in bits_msb_first:
+        if name not in levels:
+            raise MeasureError(f"bit {name} was not written")
+        level = levels[name] / vdd
+        if level > 0.8:
+            bit = 1
+        elif level < 0.2:
+            bit = 0
+        else:
+            raise MeasureError(f"bit {name} sits at {levels[name]:.3f} V, neither 0 nor 1")
+        word = 2 * word + bit
+    return word
+
+
+def selftest_errors(levels, vdd):
+    """Error count of the self-test; 127 unless done is asserted."""
+    done = logic_word(levels, vdd, ["done"])
+    errors = logic_word(levels, vdd, [f"errors{index}" for index in range(7, -1, -1)])
+    return errors if done else 127
+
+
+# decisions
+
+def decisions(sent, reference_minus_out, dout, vdd):
+    """Wrong decisions and the worst margin (V) at the sampling instants.
+
+    A sent 1 pulls out below the reference, so reference - out must be positive for a 1
+    and negative for a 0, and dout must equal the sent bit.
+    """
+    if not (len(sent) == len(reference_minus_out) == len(dout)) or len(sent) == 0:
+        raise MeasureError("sent bits, margins and decisions differ in length or are empty")
+    errors = 0
+    margin = math.inf
+    for bit, difference, level in zip(sent, reference_minus_out, dout):
+        decided = logic_word({"dout": level}, vdd, ["dout"])
+        errors += decided != bit
+        margin = min(margin, difference if bit else -difference)
+    return errors, margin
+
+
+def rising_edges(time, signal, threshold):
+    """Times where a signal rises through a threshold, interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal >= threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in starts:
+        y0, y1 = signal[index], signal[index + 1]
+        edges.append(time[index] + (threshold - y0) * (time[index + 1] - time[index]) / (y1 - y0))
+    return np.array(edges)
+
+
+def sampled_decisions(time, clock, sent, difference, dout, vdd, settle=1e-9, skip=0, lead=50e-12):
+    """Decisions read at each rising clock edge of the comparator.
+
+    The sent bit and reference - out are taken just ahead of the edge, before the
+    latch kicks back, and dout once it has settled.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[(edges + settle) < time[-1]][skip:]
+    if len(edges) == 0:
+        raise MeasureError("the comparator clock has no rising edge to sample at")
+    bits = [logic_word({"bit": level}, vdd, ["bit"]) for level in np.interp(edges - lead, time, sent)]
+    margins = np.interp(edges - lead, time, difference)
+    levels = np.interp(edges + settle, time, dout)
+    errors, margin = decisions(bits, margins, levels, vdd)
+    ones = [m for b, m in zip(bits, margins) if b]
+    zeros = [-m for b, m in zip(bits, margins) if not b]
+    if not ones or not zeros:
+        raise MeasureError("the sampled bits are not both 0 and 1")
+    return errors, margin, min(ones), min(zeros), len(edges)

@@ -1,0 +1,144 @@
+"""Print a testbench's figures from the curves its deck wrote into $SIGNOFF_DIR."""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import figures
+
+
+def _load(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return figures.read_wrdata(os.path.join(folder, name))
+
+
+def _supply(vectors):
+    return float(np.mean(figures._need(vectors, "v(vdd)")[0][-10:]))
+
+
+def ac():
+    data = _load("ac_zt.txt")
+    freq, zt = figures._need(data, "frequency", "zt")
+    zt_db, bw_mhz = figures.transimpedance(freq, zt)
+    return {"zt_dbohm": zt_db, "bw_mhz": bw_mhz}
+
+
+def noise():
+    data = _load("noise.txt")
+    freq, density = figures._need(data, "frequency", "inoise_spectrum")
+    return {"in_avg_pa": figures.average_noise(freq, density) * 1e12}
+
+
+def psr():
+    data = _load("psr.txt")
+    freq, response = figures._need(data, "frequency", "h")
+    return {
+        "psr100k_db": -figures.magnitude_db_at(freq, response, 1e5),
+        "psr10m_db": -figures.magnitude_db_at(freq, response, 1e7),
+    }
+
+
+def _margins(files):
+    result = {}
+    for name, path in files.items():
+        freq, va, vb, ia = figures._need(_load(path), "frequency", "va", "vb", "ia")
+        margin, unity_hz = figures.phase_margin(freq, figures.double_injection(va, vb, ia))
+        result[f"pm_{name}_deg"] = margin
+        result[f"ugf_{name}_mhz"] = unity_hz / 1e6
+    return result
+
+
+def tia_loop():
+    result = _margins({"main": "tia_loop_main.txt", "replica": "tia_loop_replica.txt"})
+    result["pm_deg"] = figures.worst({k: result[k] for k in ("pm_main_deg", "pm_replica_deg")})[1]
+    return result
+
+
+def ldo_loop():
+    result = _margins({
+        "light": "ldo_fast_light.txt",
+        "heavy": "ldo_fast_heavy.txt",
+        "slow_light": "ldo_slow_light.txt",
+        "slow_heavy": "ldo_slow_heavy.txt",
+    })
+    result["pm_slow_deg"] = figures.worst({k: result[k] for k in ("pm_slow_light_deg", "pm_slow_heavy_deg")})[1]
+    return result
+
+
+def ldo_start():
+    data = _load("ldo_start.txt")
+    time, vreg, vset = figures._need(data, "time", "v(vreg)", "v(vset_source)")
+    target = 2 * float(vset[-1])
+    settle, overshoot = figures.startup(time, vreg, target)
+    return {"settle_us": settle * 1e6, "overshoot_mv": overshoot * 1e3, "vreg_end_v": float(vreg[-1])}
+
+
+def injector():
+    photodiode = figures._need(_load("injector_pd.txt"), "v(out)")[0]
+    injected = figures._need(_load("injector_code.txt"), "v(out)")[0]
+    step_pd = photodiode[0] - photodiode[-1]
+    step_injector = injected[0] - injected[-1]
+    if step_pd <= 0 or step_injector <= 0:
+        raise figures.MeasureError(f"out does not fall for a sunk current ({step_pd:g} V, {step_injector:g} V)")
+    return {
+        "err_db": abs(20 * np.log10(step_injector / step_pd)),
+        "step_pd_mv": step_pd * 1e3,
+        "step_injector_mv": step_injector * 1e3,
+    }
+
+
+def _decisions(data, skip):
+    time, clock, sent, difference, dout = figures._need(
+        data, "time", "v(clk_cmp)", "sent", "difference", "v(dout)")
+    return figures.sampled_decisions(time, clock, sent, difference, dout, _supply(data), skip=skip)
+
+
+def prbs():
+    data = _load("prbs.txt")
+    vdd = _supply(data)
+    final = {name: float(vector[-1]) for name, vector in data.items()}
+    names = ["done"] + [f"errors{index}" for index in range(8)]
+    levels = {name: final[f"v({name})"] for name in names if f"v({name})" in final}
+    errors = figures.selftest_errors(levels, vdd)
+    _, margin, worst_one, worst_zero, count = _decisions(data, skip=2)
+    return {
+        "errors": errors,
+        "worst_one_mv": worst_one * 1e3,
+        "worst_zero_mv": worst_zero * 1e3,
+        "decisions": count,
+    }
+
+
+def decision():
+    errors, margin, worst_one, worst_zero, count = _decisions(_load("decision.txt"), skip=2)
+    return {"errors": errors, "margin_mv": margin * 1e3, "decisions": count}
+
+
+def power():
+    data = _load("power.txt")
+    time, voltage, current = figures._need(data, "time", "v(vdd)", "i(vdd)")
+    start = time[-1] / 2
+    return {"p_mw": figures.average_power(time, voltage, -current, start, time[-1]) * 1e3}
+
+
+BENCHES = {name: globals()[name] for name in (
+    "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "injector", "prbs", "decision", "power")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        values = BENCHES[argv[1]]()
+    except figures.MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,264 @@
+"""Known-answer tests of the figure extraction."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import figures
+from meas.figures import MeasureError
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# wrdata reader
+
+def test_reader_pairs_complex_columns(tmp_path):
+    path = write(tmp_path / "a.txt", ["frequency", "zt", "zt", "v(a)"], [[1, 2, -3, 4], [10, 5, 6, 7]])
+    data = figures.read_wrdata(path)
+    assert data["zt"][1] == 5 + 6j
+    assert data["v(a)"][0] == 4
+
+
+def test_reader_fails_on_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_reader_fails_on_garbled_line(tmp_path):
+    path = tmp_path / "b.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 oops\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        figures.read_wrdata(path)
+
+
+def test_reader_fails_on_short_row(tmp_path):
+    path = tmp_path / "c.txt"
+    path.write_text("time v(a)\n0 1\n1e-9\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        figures.read_wrdata(path)
+
+
+def test_reader_fails_on_nan(tmp_path):
+    path = tmp_path / "d.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 nan\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        figures.read_wrdata(path)
+
+
+# transimpedance
+
+def single_pole(resistance, pole_hz):
+    freq = np.logspace(5, 10, 501)
+    return freq, resistance / (1 + 1j * freq / pole_hz)
+
+
+def test_transimpedance_of_a_single_pole():
+    zt_db, bw_mhz = figures.transimpedance(*single_pole(1500.0, 300e6))
+    assert zt_db == pytest.approx(20 * math.log10(1500.0), abs=0.01)
+    assert bw_mhz == pytest.approx(300.0, rel=0.01)
+
+
+def test_transimpedance_without_a_crossing_fails():
+    freq = np.logspace(5, 7, 50)
+    with pytest.raises(MeasureError):
+        figures.transimpedance(freq, np.full(50, 1500.0 + 0j))
+
+
+def test_magnitude_outside_sweep_fails():
+    freq, response = single_pole(1.0, 1e6)
+    with pytest.raises(MeasureError):
+        figures.magnitude_db_at(freq, response, 1e3)
+
+
+def test_magnitude_of_a_tenth_is_minus_twenty():
+    freq = np.logspace(3, 8, 51)
+    assert figures.magnitude_db_at(freq, np.full(51, 0.1 + 0j), 1e5) == pytest.approx(-20.0)
+
+
+# phase margin
+
+def two_pole(gain, first_hz, second_hz):
+    freq = np.logspace(0, 9, 2001)
+    return freq, gain / ((1 + 1j * freq / first_hz) * (1 + 1j * freq / second_hz))
+
+
+def test_phase_margin_of_two_poles():
+    # unity gain at x = f / 1 MHz with x^2 (1 + x^2) = 1, so the margin is 90 - atan(0.786)
+    margin, unity_hz = figures.phase_margin(*two_pole(1e4, 100.0, 1e6))
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(x)), abs=0.3)
+    assert unity_hz == pytest.approx(x * 1e6, rel=0.01)
+
+
+def test_phase_margin_refuses_the_wrong_sign():
+    freq, loop_gain = two_pole(1e4, 100.0, 1e6)
+    with pytest.raises(MeasureError):
+        figures.phase_margin(freq, -loop_gain)
+
+
+def test_phase_margin_needs_gain_above_one():
+    freq, loop_gain = two_pole(0.5, 100.0, 1e6)
+    with pytest.raises(MeasureError):
+        figures.phase_margin(freq, loop_gain)
+
+
+def test_worst_in_both_orders():
+    assert figures.worst({"main": 50.0, "replica": 40.0}) == ("replica", 40.0)
+    assert figures.worst({"replica": 40.0, "main": 50.0}) == ("replica", 40.0)
+    assert figures.worst({"main": 40.0, "replica": 50.0}) == ("main", 40.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        figures.worst({})
+
+
+# noise
+
+def test_average_of_white_noise():
+    freq = np.logspace(6, math.log10(200e6), 301)
+    assert figures.average_noise(freq, np.full(301, 5e-12)) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_average_is_a_power_average():
+    # density k sqrt(f) has mean power k^2 (f1 + f2) / 2
+    freq = np.linspace(1e6, 200e6, 4001)
+    k = 1e-15
+    expected = k * math.sqrt((1e6 + 200e6) / 2)
+    assert figures.average_noise(freq, k * np.sqrt(freq)) == pytest.approx(expected, rel=0.002)
+
+
+def test_noise_band_not_covered_fails():
+    freq = np.logspace(6, 8, 101)
+    with pytest.raises(MeasureError):
+        figures.average_noise(freq, np.full(101, 1e-12))
+
+
+# start-up
+
+def start_waveform(final=1.40, peak=1.45):
+    time = np.arange(0, 15e-6, 1e-9)
+    ramp = peak * time / 2e-6
+    decay = final + (peak - final) * np.exp(-(time - 2e-6) / 1e-6)
+    return time, np.where(time < 2e-6, ramp, decay)
+
+
+def test_startup_overshoot_and_settling():
+    time, vreg = start_waveform()
+    settle, overshoot = figures.startup(time, vreg, 1.40)
+    assert overshoot == pytest.approx(0.05, abs=1e-4)
+    assert settle == pytest.approx(2e-6 + math.log(0.05 / 0.028) * 1e-6, abs=3e-9)
+
+
+def test_startup_that_never_regulates_fails_the_settling_time():
+    time = np.arange(0, 15e-6, 1e-9)
+    settle, overshoot = figures.startup(time, np.full(len(time), 0.6), 1.40)
+    assert settle > 15e-6
+    assert overshoot == 0.0
+
+
+def test_startup_undershoot_is_not_overshoot():
+    time, vreg = start_waveform(final=1.40, peak=1.35)
+    settle, overshoot = figures.startup(time, vreg, 1.40)
+    assert overshoot == 0.0
+    assert settle < 3e-6
+
+
+def test_startup_needs_a_target():
+    time, vreg = start_waveform()
+    with pytest.raises(MeasureError):
+        figures.startup(time, vreg, 0.0)
+
+
+# power
+
+def test_average_power():
+    time = np.linspace(0, 1e-6, 101)
+    assert figures.average_power(time, np.full(101, 1.8), np.full(101, 1e-3), 0.5e-6, 1e-6) == pytest.approx(1.8e-3)
+
+
+def test_power_window_outside_run_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        figures.average_power(time, np.full(101, 1.8), np.full(101, 1e-3), 0.5e-6, 2e-6)
+
+
+# logic
+
+def test_logic_word_is_msb_first():
+    levels = {f"errors{index}": 0.0 for index in range(8)}
+    levels["errors0"] = levels["errors2"] = 1.8
+    order = [f"errors{index}" for index in range(7, -1, -1)]
+    assert figures.logic_word(levels, 1.8, order) == 5
+    assert figures.logic_word(levels, 1.8, list(reversed(order))) == 160
+
+
+def test_logic_word_refuses_mid_rail_and_missing_bits():
+    with pytest.raises(MeasureError):
+        figures.logic_word({"done": 0.9}, 1.8, ["done"])
+    with pytest.raises(MeasureError):
+        figures.logic_word({}, 1.8, ["done"])
+
+
+def test_selftest_errors_need_done():
+    levels = {f"errors{index}": 0.0 for index in range(8)}
+    levels["done"] = 1.8
+    assert figures.selftest_errors(levels, 1.8) == 0
+    levels["done"] = 0.0
+    assert figures.selftest_errors(levels, 1.8) == 127
+
+
+def test_decisions_count_and_margin():
+    assert figures.decisions([1, 0, 1], [0.03, -0.02, 0.01], [1.8, 0.0, 1.8], 1.8) == (0, 0.01)
+    errors, margin = figures.decisions([1, 0, 1], [0.03, 0.02, 0.01], [1.8, 1.8, 1.8], 1.8)
+    assert errors == 1
+    assert margin == pytest.approx(-0.02)
+
+
+def test_rising_edges_of_a_square_wave():
+    time = np.linspace(0, 20e-9, 2001)
+    clock = np.where((time % 4e-9) >= 2e-9, 1.8, 0.0)
+    edges = figures.rising_edges(time, clock, 0.9)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(2e-9, abs=2e-11)
+    assert np.allclose(np.diff(edges), 4e-9, atol=2e-11)
+
+
+def test_sampled_decisions_read_at_the_clock():
+    time = np.linspace(0, 40e-9, 4001)
+    sent = np.where((time // 4e-9) % 2 == 1, 1.8, 0.0)
+    clock = np.where(((time - 3e-9) % 4e-9) < 2e-9, 1.8, 0.0) * (time >= 3e-9)
+    difference = np.where(sent > 0.9, 0.040, -0.030)
+    dout = np.interp(time - 1e-9, time, sent)
+    errors, margin, worst_one, worst_zero, count = figures.sampled_decisions(time, clock, sent, difference, dout, 1.8)
+    assert errors == 0
+    assert worst_one == pytest.approx(0.040)
+    assert worst_zero == pytest.approx(0.030)
+    assert margin == pytest.approx(0.030)
+    stuck = np.zeros_like(time)
+    assert figures.sampled_decisions(time, clock, sent, difference, stuck, 1.8)[0] == count // 2
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    # driver of gain A and output impedance Zo into a load Zin: T = A Zin / (Zin + Zo)
+    freq = np.logspace(3, 9, 61)
+    gain = 100 / (1 + 1j * freq / 1e6)
+    z_out = 50 + 1j * freq * 1e-8
+    z_in = 1e3 / (1 + 1j * freq / 1e8)
+    va = -(gain + z_out / z_in)
+    vb = np.ones_like(va)
+    node = 1 / (1 / z_in + (1 + gain) / z_out)
+    ia = node * (1 + gain) / z_out
+    expected = gain * z_in / (z_in + z_out)
+    assert np.allclose(figures.double_injection(va, vb, ia), expected, rtol=1e-9)
+    assert not np.allclose(figures.double_injection(vb, va, ia), expected, rtol=1e-2)
+
+
+def test_double_injection_without_signal_fails():
+    with pytest.raises(MeasureError):
+        figures.double_injection([1.0], [0.0], [0.5])
