@@ -27,10 +27,15 @@ vcode1 code_in1 0 0
 vcode0 code_in0 0 0
 
 * self-test logic in Icarus
-aadc [clk rst_n enable code_in3 code_in2 code_in1 code_in0 dout] [dclk drst den dcode3 dcode2 dcode1 dcode0 ddout] to_logic
+* A clock that crosses an unknown band gives Icarus two rising edges, 0 to x and x to 1,
+* so clock and controls take one threshold. dout keeps the band, so a level the
+* comparator never resolved reaches the logic as x and counts as an error.
+aadc [clk rst_n enable code_in3 code_in2 code_in1 code_in0] [dclk drst den dcode3 dcode2 dcode1 dcode0] to_control
+adout [dout] [ddout] to_logic
 aselftest [dclk drst den dcode3 dcode2 dcode1 dcode0 ddout] [dbit3 dbit2 dbit1 dbit0 drcode3 drcode2 drcode1 drcode0 derr7 derr6 derr5 derr4 derr3 derr2 derr1 derr0 ddone] selftest
 adac [dbit3 dbit2 dbit1 dbit0 drcode3 drcode2 drcode1 drcode0] [bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive] to_analog
 areadout [derr7 derr6 derr5 derr4 derr3 derr2 derr1 derr0 ddone] [errors7 errors6 errors5 errors4 errors3 errors2 errors1 errors0 done] to_analog
+.model to_control adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"]

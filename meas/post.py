@@ -43,8 +43,10 @@ def _margins(files):
     result = {}
     for name, path in files.items():
         freq, va, vb, ia = figures._need(_load(path), "frequency", "va", "vb", "ia")
-        margin, unity_hz = figures.phase_margin(freq, figures.double_injection(va, vb, ia))
+        loop_gain = figures.double_injection(va, vb, ia)
+        margin, unity_hz = figures.phase_margin(freq, loop_gain)
         result[f"pm_{name}_deg"] = margin
+        result[f"t0_{name}"] = abs(loop_gain[0])
         result[f"ugf_{name}_mhz"] = unity_hz / 1e6
     return result
 
@@ -68,7 +70,7 @@ def ldo_loop():
 
 def ldo_start():
     data = _load("ldo_start.txt")
-    time, vreg, vset = figures._need(data, "time", "v(vreg)", "v(vset_source)")
+    time, vreg, vset = figures._need(data, "time", "vreg", "vset_source")
     target = 2 * float(vset[-1])
     settle, overshoot = figures.startup(time, vreg, target)
     return {"settle_us": settle * 1e6, "overshoot_mv": overshoot * 1e3, "vreg_end_v": float(vreg[-1])}

@@ -1,0 +1,164 @@
+* injector DC currents and step settling
+
+.param vin=0.65
+
+* supplies
+vdig vdig 0 {vdd}
+vdut vdut 0 {vdd}
+
+* reference current, bench source model
+iiref 0 iref dc 5u
+rref iref 0 20meg
+cref iref 0 2p
+
+* logic levels through kit inverters
+vb3 b3s 0 dc 0
+vb2 b2s 0 dc 0
+vb1 b1s 0 dc 0
+vb0 b0s 0 dc 0
+vc3 c3s 0 dc 0
+vc2 c2s 0 dc 0
+vc1 c1s 0 dc 0
+vc0 c0s 0 dc 0
+xgb3 b3s 0 0 vdig vdig b3n sky130_fd_sc_hd__inv_1
+xgb2 b2s 0 0 vdig vdig b2n sky130_fd_sc_hd__inv_1
+xgb1 b1s 0 0 vdig vdig b1n sky130_fd_sc_hd__inv_1
+xgb0 b0s 0 0 vdig vdig b0n sky130_fd_sc_hd__inv_1
+xgc3 c3s 0 0 vdig vdig c3n sky130_fd_sc_hd__inv_1
+xgc2 c2s 0 0 vdig vdig c2n sky130_fd_sc_hd__inv_1
+xgc1 c1s 0 0 vdig vdig c1n sky130_fd_sc_hd__inv_1
+xgc0 c0s 0 0 vdig vdig c0n sky130_fd_sc_hd__inv_1
+xhb3 b3n 0 0 vdig vdig bit3 sky130_fd_sc_hd__inv_1
+xhb2 b2n 0 0 vdig vdig bit2 sky130_fd_sc_hd__inv_1
+xhb1 b1n 0 0 vdig vdig bit1 sky130_fd_sc_hd__inv_1
+xhb0 b0n 0 0 vdig vdig bit0 sky130_fd_sc_hd__inv_1
+xhc3 c3n 0 0 vdig vdig code3 sky130_fd_sc_hd__inv_1
+xhc2 c2n 0 0 vdig vdig code2 sky130_fd_sc_hd__inv_1
+xhc1 c1n 0 0 vdig vdig code1 sky130_fd_sc_hd__inv_1
+xhc0 c0n 0 0 vdig vdig code0 sky130_fd_sc_hd__inv_1
+
+* TIA input nodes held by sources
+vinn in 0 dc {vin}
+vrin rin 0 dc {vin}
+
+xdut iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdut 0 injector
+
+.save v(vdig) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3) v(bit3) i(vdut)
+
+.control
+op
+let vhigh = v(vdig)
+set hi = "$&vhigh"
+
+* currents for the listed codes at 0.65 V
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = $hi
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = $hi
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code1_ua = $&iin"
+
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = $hi
+alter vb0 dc = 0
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = $hi
+alter vc0 dc = 0
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code2_ua = $&iin"
+
+alter vb3 dc = 0
+alter vb2 dc = $hi
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vc3 dc = 0
+alter vc2 dc = $hi
+alter vc1 dc = 0
+alter vc0 dc = 0
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code4_ua = $&iin"
+
+alter vb3 dc = $hi
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vc3 dc = $hi
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code8_ua = $&iin"
+
+alter vb3 dc = $hi
+alter vb2 dc = $hi
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vc3 dc = $hi
+alter vc2 dc = $hi
+alter vc1 dc = 0
+alter vc0 dc = 0
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code12_ua = $&iin"
+let irin = -i(vrin)*1e6
+echo "i_rin_code12_ua = $&irin"
+let err = (iin/60 - 1)*100
+echo "err12_pct = $&err"
+print v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3)
+
+alter vb3 dc = $hi
+alter vb2 dc = $hi
+alter vb1 dc = $hi
+alter vb0 dc = $hi
+alter vc3 dc = $hi
+alter vc2 dc = $hi
+alter vc1 dc = $hi
+alter vc0 dc = $hi
+op
+let iin = -i(vinn)*1e6
+echo "i_in_code15_ua = $&iin"
+
+* code 12 at the ends of the input range
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vb3 dc = $hi
+alter vb2 dc = $hi
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vinn dc = 0.6
+op
+let e060 = (-i(vinn)*1e6/60 - 1)*100
+echo "err12_in060_pct = $&e060"
+alter vinn dc = 0.75
+op
+let e075 = (-i(vinn)*1e6/60 - 1)*100
+echo "err12_in075_pct = $&e075"
+
+* bit 3 step into 0.65 V
+alter vinn dc = 0.65
+alter vb2 dc = 0
+alter @vb3[pulse] = [ 0 $hi 2n 50p 50p 10n 20n ]
+tran 5p 12n
+let iout = -i(vinn)*1e6
+meas tran ilow avg iout from=1n to=2n
+meas tran ihigh avg iout from=10n to=11.5n
+let i10 = ilow + 0.1*(ihigh - ilow)
+let i90 = ilow + 0.9*(ihigh - ilow)
+meas tran tstep trig iout val=$&i10 rise=1 td=2n targ iout val=$&i90 rise=1 td=2n
+let tns = tstep*1e9
+echo "tstep_ns = $&tns"
+set wr_singlescale
+set wr_vecnames
+wrdata injector_step.txt iout v(bit3)
+.endc
+.end

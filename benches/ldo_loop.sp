@@ -1,0 +1,96 @@
+kregfront LDO loop gains, fast and slow loops at 0.1 mA and 5 mA
+
+vdd vdd 0 {vdd}
+vvset vset_source 0 0.7
+rvset vset_source vset 10k
+cvset vset 0 1p
+
+* closed-loop reference, to compare operating points with the opened loops
+xreference vdd vset reference 0 ldo
+ireference reference 0 5m
+
+* light load, loops opened at the pass gate (fast) and at the M10 gate (slow)
+xlcore vdd vset lreg 0 lctl lx lvg ldo_core
+xlfollower lx lctl_gate lreg ldo_follower
+xlpass lreg lvg_gate vdd ldo_pass
+il lreg 0 0.1m
+vlf lvg_gate lvg dc 0 ac 0
+ilf 0 lvg_gate dc 0 ac 0
+vls lctl_gate lctl dc 0 ac 0
+ils 0 lctl_gate dc 0 ac 0
+
+* heavy load
+xhcore vdd vset hreg 0 hctl hx hvg ldo_core
+xhfollower hx hctl_gate hreg ldo_follower
+xhpass hreg hvg_gate vdd ldo_pass
+ih hreg 0 5m
+vhf hvg_gate hvg dc 0 ac 0
+ihf 0 hvg_gate dc 0 ac 0
+vhs hctl_gate hctl dc 0 ac 0
+ihs 0 hctl_gate dc 0 ac 0
+
+.control
+save reference lreg hreg lvg lvg_gate lctl lctl_gate hvg hvg_gate hctl hctl_gate i(vlf) i(vls) i(vhf) i(vhs)
+set wr_singlescale
+set wr_vecnames
+
+op
+print v(reference) v(hreg) v(lreg)
+
+* each loop: voltage run, then current run
+alter @vlf[acmag] = 1
+ac dec 20 100 1g
+let va = v(lvg)
+let vb = v(lvg_gate)
+set voltage_run = $curplot
+alter @vlf[acmag] = 0
+alter @ilf[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vlf)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_fast_light.txt va vb ia
+alter @ilf[acmag] = 0
+
+alter @vhf[acmag] = 1
+ac dec 20 100 1g
+let va = v(hvg)
+let vb = v(hvg_gate)
+set voltage_run = $curplot
+alter @vhf[acmag] = 0
+alter @ihf[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vhf)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_fast_heavy.txt va vb ia
+alter @ihf[acmag] = 0
+
+alter @vls[acmag] = 1
+ac dec 20 100 1g
+let va = v(lctl)
+let vb = v(lctl_gate)
+set voltage_run = $curplot
+alter @vls[acmag] = 0
+alter @ils[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vls)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_slow_light.txt va vb ia
+alter @ils[acmag] = 0
+
+alter @vhs[acmag] = 1
+ac dec 20 100 1g
+let va = v(hctl)
+let vb = v(hctl_gate)
+set voltage_run = $curplot
+alter @vhs[acmag] = 0
+alter @ihs[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vhs)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_slow_heavy.txt va vb ia
+.endc
+.end

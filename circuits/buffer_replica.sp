@@ -1,0 +1,15 @@
+* kregfront buffer replica
+.subckt buffer_replica in out vreg vss
+
+* a quarter of every tia_buffer device
+* The 0.5 pF against comparator kickback is placed at the channel top.
+xn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=13.75 l=0.25 nf=11 ad=3.99 as=3.99 pd=20.1 ps=20.1
+xp1 out in vreg well sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 nf=11 ad=7.97 as=7.97 pd=33.9 ps=33.9
+xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 nf=5 ad=1.81 as=1.81 pd=9.15 ps=9.15
+xp1load out out vreg well sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=3.62 as=3.62 pd=15.4 ps=15.4
+
+* PMOS well bias
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=368
+xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=1360
+xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+.ends

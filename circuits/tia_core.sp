@@ -1,0 +1,44 @@
+* kregfront shunt-feedback TIA core
+.subckt tia_core in out vreg vss
+xamplifier in out vreg vss tia_amplifier
+xfeedback out in vss tia_feedback
+.ends
+
+* R_F and C_F, apart so that the loop bench can open them
+.subckt tia_feedback out in vss
+xrf out in vss sky130_fd_pr__res_high_po w=2 l=6.5  ; 1.26 kOhm at tt
+xcf out in sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  ; 100 fF
+.ends
+
+.subckt tia_amplifier in out vreg vss
+* Every NMOS is nfet_01v8_lvt at L = 0.25 um, which keeps about 0.1 V of
+* overdrive at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
+* 2.5 um (PMOS), so tia_replica can use exactly a quarter of them.
+
+* stage 1
+xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=32 ad=11.6 as=11.6 pd=58.6 ps=58.6  ; gate about 120 fF
+xp1 stage1 in vreg well sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=32 ad=23.2 as=23.2 pd=98.6 ps=98.6  ; trip near 0.68 V at tt
+* Stage 1 is diode-loaded as well. The bare inverter has a gain of 13 to 22
+* here, which puts the loop gain above 20 and the loop out of margin.
+xn1load stage1 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=12 ad=4.35 as=4.35 pd=22 ps=22  ; gain about 2.2
+xp1load stage1 stage1 vreg well sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=8.7 as=8.7 pd=37 ps=37
+
+* stage 2
+xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.25 nf=20 ad=7.25 as=7.25 pd=36.6 ps=36.6
+xp2 stage2 stage1 vreg well sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=20 ad=14.5 as=14.5 pd=61.6 ps=61.6
+xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=12 ad=4.35 as=4.35 pd=22 ps=22  ; gain about 1.4
+xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=8.7 as=8.7 pd=37 ps=37
+
+* stage 3
+xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=32 ad=11.6 as=11.6 pd=58.6 ps=58.6  ; drives tia_buffer and R_F
+xp3 out stage2 vreg well sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=32 ad=23.2 as=23.2 pd=98.6 ps=98.6
+xn3load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=24 ad=8.7 as=8.7 pd=43.9 ps=43.9  ; gain about 1, margin at ss
+xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=24 ad=17.4 as=17.4 pd=73.9 ps=73.9
+
+* PMOS well bias
+* The wells sit 0.3 V below vreg, which lowers the pfet_01v8 threshold by
+* about 80 mV on the slow, cold rail. The MIM ties them to vreg above about 17 MHz.
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=46
+xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=170
+xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends

@@ -1,0 +1,44 @@
+* kregfront TIA replica for the comparator threshold
+.subckt tia_replica in out vreg vss
+xamplifier in out vreg vss tia_replica_amplifier
+xfeedback out in vss tia_replica_feedback
+.ends
+
+* R_F and C_F, apart so that the loop bench can open them
+.subckt tia_replica_feedback out in vss
+xrf out in vss sky130_fd_pr__res_high_po w=2 l=6.5
+xcf out in sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+.ends
+
+.subckt tia_replica_amplifier in out vreg vss
+* a quarter of every tia_core device, same R_F and C_F
+
+* stage 1
+xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=8 ad=2.9 as=2.9 pd=14.6 ps=14.6
+xp1 stage1 in vreg well sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.6 ps=24.6
+xn1load stage1 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.25 nf=3 ad=1.09 as=1.09 pd=5.49 ps=5.49
+xp1load stage1 stage1 vreg well sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=3 ad=2.17 as=2.17 pd=9.24 ps=9.24
+
+* stage 2
+xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 nf=5 ad=1.81 as=1.81 pd=9.15 ps=9.15
+xp2 stage2 stage1 vreg well sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=3.62 as=3.62 pd=15.4 ps=15.4
+xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.25 nf=3 ad=1.09 as=1.09 pd=5.49 ps=5.49
+xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=3 ad=2.17 as=2.17 pd=9.24 ps=9.24
+
+* stage 3
+xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=8 ad=2.9 as=2.9 pd=14.6 ps=14.6
+xp3 out stage2 vreg well sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.6 ps=24.6
+xn3load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=6 ad=2.17 as=2.17 pd=11 ps=11
+xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=4.35 as=4.35 pd=18.5 ps=18.5
+
+* PMOS well bias
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=184
+xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=680
+xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* input dummy
+* 612 fF stands for the photodiode (490 fF), the wiring (30 fF) and the three
+* quarters of the stage 1 gate that the replica lacks, so both inputs carry
+* the same capacitance. The injector copy's switches sit outside the block.
+xcdummy in vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+.ends
