@@ -29,10 +29,10 @@ let vg_light = v(xdut.vg)
 let x_light = v(xdut.x)
 let vctl_light = v(xdut.vctl)
 let vreg_light = v(vreg)
-let i5_margin_light_mv = 1000*(v(xdut.x) - @m.xdut.xi5.msky130_fd_pr__nfet_01v8[vdsat])
-let m10_margin_light_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let i5_margin_light_mv = 1000*(v(xdut.x) - @m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat])
+let m10_margin_light_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let iq_light_ua = 1e6*(-i(vsup)) - 100
-let iclamp_light_ua = 1e6*@m.xdut.xc1.msky130_fd_pr__nfet_01v8[id]
+let iclamp_light_ua = 1e6*@m.xdut.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
 echo "vg_light = $&vg_light"
 echo "x_light = $&x_light"
 echo "vctl_light = $&vctl_light"
@@ -50,10 +50,10 @@ let vg_heavy = v(xdut.vg)
 let x_heavy = v(xdut.x)
 let vctl_heavy = v(xdut.vctl)
 let vreg_heavy = v(vreg)
-let i5_margin_heavy_mv = 1000*(v(xdut.x) - @m.xdut.xi5.msky130_fd_pr__nfet_01v8[vdsat])
-let m10_margin_heavy_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let gm_ea = @m.xdut.xe2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gds_ea = @m.xdut.xe2.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xe4.msky130_fd_pr__pfet_01v8[gds]
+let i5_margin_heavy_mv = 1000*(v(xdut.x) - @m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat])
+let m10_margin_heavy_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let gm_ea = @m.xdut.xcore.xe2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_ea = @m.xdut.xcore.xe2.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xe4.msky130_fd_pr__pfet_01v8[gds]
 let ea_gain_db = 20*log10(gm_ea/gds_ea)
 echo "vg_heavy = $&vg_heavy"
 echo "x_heavy = $&x_heavy"

@@ -38,7 +38,9 @@ areadout [derr7 derr6 derr5 derr4 derr3 derr2 derr1 derr0 ddone] [errors7 errors
 .model to_control adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
-.model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"]
+* d_cosim puts 1 ns between a clock edge and the outputs unless told otherwise. We give it
+* the clock-to-Q of the kit's slowest corner (dfrtp_1, ss, -40 C, 1.60 V, light load, about 0.6 ns).
+.model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"] delay=0.6n
 
 .control
 save v(vdd) v(clk_cmp) v(xbench.bit3) v(ref) v(out) v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)

@@ -103,7 +103,9 @@ def prbs():
     names = ["done"] + [f"errors{index}" for index in range(8)]
     levels = {name: final[f"v({name})"] for name in names if f"v({name})" in final}
     errors = figures.selftest_errors(levels, vdd)
-    _, margin, worst_one, worst_zero, count = _decisions(data, skip=2)
+    # The deck resets at 12 ns and enables at 20 ns; the comparator edges at 4, 8, 12,
+    # 16 and 20 ns come before the first PRBS bit and are not decisions of the test.
+    _, margin, worst_one, worst_zero, count = _decisions(data, skip=5)
     return {
         "errors": errors,
         "worst_one_mv": worst_one * 1e3,
