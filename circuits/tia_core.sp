@@ -11,8 +11,8 @@ xcf out in sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  ; 100 fF
 .ends
 
 .subckt tia_amplifier in out vreg vss
-* Every NMOS is nfet_01v8_lvt at L = 0.25 um, which keeps about 0.1 V of
-* overdrive at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
+* Every NMOS is nfet_01v8_lvt at L = 0.25 um, where the threshold is low enough
+* for the inverters to sit just above it at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
 * 2.5 um (PMOS), so tia_replica can use exactly a quarter of them.
 
 * stage 1
