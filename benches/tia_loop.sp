@@ -14,26 +14,24 @@ xinjector iref 0 0 0 0 high high 0 0 in rin vdd 0 injector
 
 * closed-loop references on their own regulator, to compare operating points
 xreference_ldo vdd vset reference_reg 0 ldo
-xreference_tia reference_in reference_out reference_reg 0 tia_core
-xreference_replica reference_rin reference_rout reference_reg 0 tia_replica
+xreference_tia reference_in reference_out reference_out reference_reg 0 tia_core
+xreference_replica reference_rin reference_rout reference_rout reference_reg 0 tia_replica
 creference_in reference_in 0 560f
 
-* main loop, broken between the third stage and R_F
+* main loop, broken between out and fb
 cpd in 0 490f
 cw_in in 0 30f
-xamp in amp_out vreg 0 tia_amplifier
+xtia in amp_out feedback vreg 0 tia_core
 vbreak feedback amp_out dc 0 ac 1
 iinject 0 feedback dc 0 ac 0
-xfeedback feedback in 0 tia_feedback
 xbuffer amp_out out vreg 0 tia_buffer
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica loop, broken the same way
 cw_rin rin 0 10f
-xramp rin ramp_out vreg 0 tia_replica_amplifier
+xreplica rin ramp_out rfeedback vreg 0 tia_replica
 vrbreak rfeedback ramp_out dc 0 ac 0
 irinject 0 rfeedback dc 0 ac 0
-xrfeedback rfeedback rin 0 tia_replica_feedback
 xrbuffer ramp_out ref vreg 0 buffer_replica
 xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 

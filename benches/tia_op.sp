@@ -10,14 +10,14 @@ vrbuffer vrbuffer 0 1.40
 cpd in 0 490f
 cinjector in 0 40f
 isink in 0 dc 0 ac 1
-xtia in tia vtia 0 tia_core
+xtia in tia tia vtia 0 tia_core
 xbuffer tia out vbuffer 0 tia_buffer
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * replica path
 crinjector rin 0 40f
 irsink rin 0 dc 0
-xreplica rin rtia vreplica 0 tia_replica
+xreplica rin rtia rtia vreplica 0 tia_replica
 xrbuffer rtia rout vrbuffer 0 buffer_replica
 xcrload rout 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
@@ -39,17 +39,17 @@ let current = -1e6 * i(vrbuffer)
 echo "i_buffer_replica_ua = $&current"
 
 * stage currents
-let current = 1e6 * @m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_1_ua = $&current"
-let current = 1e6 * @m.xtia.xamplifier.xn1load.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn1load.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_1load_ua = $&current"
-let current = 1e6 * @m.xtia.xamplifier.xn2.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn2.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_2_ua = $&current"
-let current = 1e6 * @m.xtia.xamplifier.xn2load.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn2load.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_2load_ua = $&current"
-let current = 1e6 * @m.xtia.xamplifier.xn3.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn3.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_3_ua = $&current"
-let current = 1e6 * @m.xtia.xamplifier.xn3load.msky130_fd_pr__nfet_01v8_lvt[id]
+let current = 1e6 * @m.xtia.xn3load.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_tia_3load_ua = $&current"
 let current = 1e6 * @m.xbuffer.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_buffer_1_ua = $&current"
@@ -57,52 +57,52 @@ let current = 1e6 * @m.xbuffer.xn1load.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "i_buffer_1load_ua = $&current"
 
 * overdrive and ft of every device
-let vov = 1000 * (@m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n1_mv = $&vov"
 echo "ft_tia_n1_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp1.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp1.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp1.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp1.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp1.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp1.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp1.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp1.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p1_mv = $&vov"
 echo "ft_tia_p1_ghz = $&ft"
-let vov = 1000 * (@m.xtia.xamplifier.xn1load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn1load.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn1load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn1load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn1load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn1load.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn1load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn1load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n1load_mv = $&vov"
 echo "ft_tia_n1load_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp1load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp1load.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp1load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp1load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp1load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp1load.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp1load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp1load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p1load_mv = $&vov"
 echo "ft_tia_p1load_ghz = $&ft"
-let vov = 1000 * (@m.xtia.xamplifier.xn2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn2.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn2.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn2.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn2.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n2_mv = $&vov"
 echo "ft_tia_n2_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp2.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp2.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp2.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp2.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp2.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp2.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp2.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp2.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p2_mv = $&vov"
 echo "ft_tia_p2_ghz = $&ft"
-let vov = 1000 * (@m.xtia.xamplifier.xn2load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn2load.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn2load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn2load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn2load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn2load.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn2load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn2load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n2load_mv = $&vov"
 echo "ft_tia_n2load_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp2load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp2load.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp2load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp2load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp2load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp2load.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp2load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp2load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p2load_mv = $&vov"
 echo "ft_tia_p2load_ghz = $&ft"
-let vov = 1000 * (@m.xtia.xamplifier.xn3.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn3.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn3.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn3.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn3.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn3.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn3.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn3.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n3_mv = $&vov"
 echo "ft_tia_n3_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp3.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp3.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp3.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp3.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp3.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp3.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp3.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp3.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p3_mv = $&vov"
 echo "ft_tia_p3_ghz = $&ft"
-let vov = 1000 * (@m.xtia.xamplifier.xn3load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xamplifier.xn3load.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ft = @m.xtia.xamplifier.xn3load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xamplifier.xn3load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
+let vov = 1000 * (@m.xtia.xn3load.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtia.xn3load.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ft = @m.xtia.xn3load.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * @m.xtia.xn3load.msky130_fd_pr__nfet_01v8_lvt[cgg]) / 1e9
 echo "vov_tia_n3load_mv = $&vov"
 echo "ft_tia_n3load_ghz = $&ft"
-let vov = -1000 * (@m.xtia.xamplifier.xp3load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xamplifier.xp3load.msky130_fd_pr__pfet_01v8[vth])
-let ft = @m.xtia.xamplifier.xp3load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xamplifier.xp3load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
+let vov = -1000 * (@m.xtia.xp3load.msky130_fd_pr__pfet_01v8[vgs] - @m.xtia.xp3load.msky130_fd_pr__pfet_01v8[vth])
+let ft = @m.xtia.xp3load.msky130_fd_pr__pfet_01v8[gm] / (2 * pi * @m.xtia.xp3load.msky130_fd_pr__pfet_01v8[cgg]) / 1e9
 echo "vov_tia_p3load_mv = $&vov"
 echo "ft_tia_p3load_ghz = $&ft"
 let vov = 1000 * (@m.xbuffer.xn1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xbuffer.xn1.msky130_fd_pr__nfet_01v8_lvt[vth])
@@ -123,24 +123,24 @@ echo "vov_buffer_p1load_mv = $&vov"
 echo "ft_buffer_p1load_ghz = $&ft"
 
 * well bias
-let well = 1000 * (1.40 - v(xtia.xamplifier.well))
+let well = 1000 * (1.40 - v(xtia.well))
 echo "well_below_vreg_mv = $&well"
 
 * input stage gate
-let cgate = 1e15 * (@m.xtia.xamplifier.xn1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xtia.xamplifier.xp1.msky130_fd_pr__pfet_01v8[cgg])
+let cgate = 1e15 * (@m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xtia.xp1.msky130_fd_pr__pfet_01v8[cgg])
 echo "c_gate_stage1_ff = $&cgate"
 
 * R_F at this corner
-let rf = @r.xtia.xfeedback.xrf.rhead[resistance] + @r.xtia.xfeedback.xrf.rbody[resistance]
+let rf = @r.xtia.xrf.rhead[resistance] + @r.xtia.xrf.rbody[resistance]
 echo "rf_ohm = $&rf"
 
 * stage gains at 1 MHz
 ac lin 1 1meg 1meg
-let gain = mag(v(xtia.xamplifier.stage1) / v(in))
+let gain = mag(v(xtia.stage1) / v(in))
 echo "gain_stage1 = $&gain"
-let gain = mag(v(xtia.xamplifier.stage2) / v(xtia.xamplifier.stage1))
+let gain = mag(v(xtia.stage2) / v(xtia.stage1))
 echo "gain_stage2 = $&gain"
-let gain = mag(v(tia) / v(xtia.xamplifier.stage2))
+let gain = mag(v(tia) / v(xtia.stage2))
 echo "gain_stage3 = $&gain"
 let gain = mag(v(out) / v(tia))
 echo "gain_buffer = $&gain"
@@ -148,7 +148,7 @@ echo "gain_buffer = $&gain"
 * R_F share of the input noise power, 1 to 200 MHz
 noise v(out) isink dec 20 1meg 200meg 1
 setplot noise2
-let share = 100 * (inoise_total_r.xtia.xfeedback.xrf.rbody^2 + inoise_total_r.xtia.xfeedback.xrf.rhead^2) / inoise_total^2
+let share = 100 * (inoise_total_r.xtia.xrf.rbody^2 + inoise_total_r.xtia.xrf.rhead^2) / inoise_total^2
 echo "rf_noise_share_pct = $&share"
 let in_avg = 1e12 * inoise_total / sqrt(200e6 - 1e6)
 echo "in_avg_pa = $&in_avg"

@@ -9,7 +9,7 @@ xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 nf=5 ad=1.81 a
 xp1load out out vreg well sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=3.62 as=3.62 pd=15.4 ps=15.4
 
 * PMOS well bias
-xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=368
-xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=1360
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1.41 l=518.9
+xrbot well vss vss sky130_fd_pr__res_high_po w=1.41 l=1917.6
 xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 .ends

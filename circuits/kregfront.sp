@@ -8,11 +8,11 @@ xldo vdd vset vreg vss ldo
 xinjector iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdd vss injector
 
 * signal path
-xtia in tia_out vreg vss tia_core
+xtia in tia_out tia_out vreg vss tia_core
 xbuffer tia_out out vreg vss tia_buffer
 
 * threshold path
-xreplica rin replica_out vreg vss tia_replica
+xreplica rin replica_out replica_out vreg vss tia_replica
 xreplica_buffer replica_out ref vreg vss buffer_replica
 * 0.5 pF against kickback
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

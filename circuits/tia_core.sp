@@ -1,16 +1,12 @@
 * kregfront shunt-feedback TIA core
-.subckt tia_core in out vreg vss
-xamplifier in out vreg vss tia_amplifier
-xfeedback out in vss tia_feedback
-.ends
+* R_F and C_F return to fb, which the channel top ties to out, so the loop bench can open
+* the loop between two ports of the drawn cell.
+.subckt tia_core in out fb vreg vss
 
-* R_F and C_F, apart so that the loop bench can open them
-.subckt tia_feedback out in vss
-xrf out in vss sky130_fd_pr__res_high_po w=2 l=6.5  ; 1.26 kOhm at tt
-xcf out in sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  ; 100 fF
-.ends
+* feedback
+xrf fb in vss sky130_fd_pr__res_high_po w=2.85 l=9.78  ; 1.26 kOhm at tt, a width the kit draws
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  ; 250 fF, 53 degrees at ss with low R and C
 
-.subckt tia_amplifier in out vreg vss
 * Every NMOS is nfet_01v8_lvt at L = 0.25 um, where the threshold is low enough
 * for the inverters to sit just above it at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
 * 2.5 um (PMOS), so tia_replica can use exactly a quarter of them.
@@ -38,7 +34,7 @@ xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=24 ad=17.4 as=1
 * PMOS well bias
 * The wells sit 0.3 V below vreg, which lowers the pfet_01v8 threshold by
 * about 80 mV on the slow, cold rail. The MIM ties them to vreg above about 17 MHz.
-xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=46
-xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=170
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1.41 l=64.9
+xrbot well vss vss sky130_fd_pr__res_high_po w=1.41 l=239.7
 xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -1,17 +1,11 @@
 * kregfront TIA replica for the comparator threshold
-.subckt tia_replica in out vreg vss
-xamplifier in out vreg vss tia_replica_amplifier
-xfeedback out in vss tia_replica_feedback
-.ends
+.subckt tia_replica in out fb vreg vss
 
-* R_F and C_F, apart so that the loop bench can open them
-.subckt tia_replica_feedback out in vss
-xrf out in vss sky130_fd_pr__res_high_po w=2 l=6.5
-xcf out in sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-.ends
+* feedback
+xrf fb in vss sky130_fd_pr__res_high_po w=2.85 l=9.78
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
-.subckt tia_replica_amplifier in out vreg vss
-* a quarter of every tia_core device, same R_F and C_F
+* a quarter of every tia_core device
 
 * stage 1
 xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=8 ad=2.9 as=2.9 pd=14.6 ps=14.6
@@ -26,14 +20,17 @@ xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.25 nf=3 ad=
 xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=3 ad=2.17 as=2.17 pd=9.24 ps=9.24
 
 * stage 3
-xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=8 ad=2.9 as=2.9 pd=14.6 ps=14.6
-xp3 out stage2 vreg well sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.6 ps=24.6
-xn3load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=6 ad=2.17 as=2.17 pd=11 ps=11
-xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=4.35 as=4.35 pd=18.5 ps=18.5
+* Stage 3 carries R_F's current, half of the core's for the same code, so it is
+* drawn at half scale to run at the core's current density. At a quarter it was
+* starved at ss and put the threshold 17 mV toward the idle level.
+xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=16 ad=5.8 as=5.8 pd=29.3 ps=29.3
+xp3 out stage2 vreg well sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=16 ad=11.6 as=11.6 pd=49.3 ps=49.3
+xn3load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=12 ad=4.35 as=4.35 pd=22 ps=22
+xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=8.7 as=8.7 pd=37 ps=37
 
 * PMOS well bias
-xrtop vreg well vss sky130_fd_pr__res_high_po w=1 l=184
-xrbot well vss vss sky130_fd_pr__res_high_po w=1 l=680
+xrtop vreg well vss sky130_fd_pr__res_high_po w=1.41 l=259.4
+xrbot well vss vss sky130_fd_pr__res_high_po w=1.41 l=958.8
 xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * input dummy
