@@ -12,6 +12,14 @@ These notes keep the failures we met while bringing up the first cut of the chan
 
 **Replica threshold offset.** The quarter-scale replica, fed half the code current, sits 14 mV toward the idle level at slow (`tia_op`, `threshold_offset_mv`), 9.8 mV at tt and 5.5 mV at fast. The swing for code 12 is 123 mV at slow, 117 mV at tt and 89 mV at fast. In the whole-channel PRBS bench the worst one and worst zero keep 65 and 45 mV from the threshold at tt, 75 and 39 mV at slow and 47 and 38 mV at fast.
 
+**Loop margin at ss with low R and C.** At the crossing ss, 1.62 V, 0 C with low R and C (now the corner `slow_lowrc`) the main loop kept 43.2 degrees with C_F at 100 fF (`tia_loop`, slow_lowrc). The stage poles cannot reach 2 GHz there, so the margin has to come from the R_F-C_F zero. A sweep of C_F on the schematic gave 45.7, 47.8, 53.1 and 55.2 degrees at 130, 160, 250 and 300 fF. We took 250 fF in the core and the replica, which keeps the bandwidth at 376 MHz at fast and 231 MHz at `fast_highrc` (`ac`), above the 200 MHz row but under the 240 MHz that the architecture aims at. Transimpedance at fast is unchanged at 62.9 dBOhm.
+
+**Replica threshold off centre.** With R_F and code current scaled as planned, the replica sat 14 to 17 mV toward the idle level at slow and `slow_lowrc` (`tia_op`, `threshold_offset_mv`). The cause is the replica's third stage, which carries R_F's current. For the same code that current is half of the core's, but the stage was drawn at a quarter of the core's widths, so at ss it ran at twice the core's current density and compressed. A longer R_F in the replica moved the offset the wrong way at the other corners (l = 12 um gave worst one and worst zero of 52/35 mV at `slow_lowrc` and 41/63 mV at `fast_highrc` in `prbs`). The replica's third stage and its load are now at half scale and R_F is the core's again. `tia_op` then gives offsets of 2.3 to 5.1 mV at the five corners, and `prbs` gives worst one and worst zero of 48/38 mV at `slow_lowrc`, 55/53 at slow, 56/50 at tt, 42/40 at fast and 51/53 at `fast_highrc`. The replica draws 416 uA at tt (it was about 300 uA) and 1.14 mA at fast, so the regulator carries 6.3 mA at fast.
+
+**Loop break that survives extraction.** `tia_loop` opened the loop between two subcircuits that exist only in the schematic, so it could not run once the core is extracted. R_F and C_F now return to a fifth port `fb`, which the channel top ties to `out`, and the bench opens the loop between `out` and `fb`. The replica has the same port so both loops are opened the same way.
+
+**Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
+
 **Current at fast.** `tia_op` at fast gives 3.20 mA in the core, 1.55 mA in the buffer and 1.19 mA in the two replicas, so the regulator carries 5.9 mA there. That is inside the 0.1 to 8 mA the LDO is designed for, but over the 5 mA of the phase-margin row, where the fast corner has its least margin (50 degrees). The whole-channel PRBS bench at fast runs with this load and passes.
 
 ## LDO
