@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OWN_BENCHES := tia_op vth_sweep ldo_op cmp_delay injector_dc
 
-.PHONY: all rtl deps tools unit signoff pending test op clean
+.PHONY: all rtl layout pictures deps tools unit signoff pending test op clean
 
 all: deps tools rtl
 	signoff sim signoff/kregfront.toml prbs --corner tt
@@ -15,12 +15,28 @@ build/selftest.vvp: rtl/selftest.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
+# TIA core and buffer drawn from the kit's device generators
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/tia_core.gds build/layout/tia_buffer.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no $@ from $<" >&2; exit 1; }
+
+# doc/tia_core_layout.png and doc/tia_buffer_layout.png are generated here and committed
+pictures: layout
+	for cell in tia_core tia_buffer; do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The simulators and the kit come with this kind of machine; say so plainly if one is missing.
 tools:
-	@for tool in ngspice iverilog vvp signoff; do \
+	@for tool in ngspice iverilog vvp magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice's ivlng.so for d_cosim" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing sky130A under PDK_ROOT" >&2; exit 1; }
@@ -28,7 +44,7 @@ tools:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 

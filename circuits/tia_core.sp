@@ -4,8 +4,8 @@
 .subckt tia_core in out fb vreg vss
 
 * feedback
-xrf fb in vss sky130_fd_pr__res_high_po w=2.85 l=9.78  ; 1.26 kOhm at tt, a width the kit draws
-xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  ; 250 fF, 53 degrees at ss with low R and C
+xrf fb in vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.6  ; 1.25 kOhm at tt and 27 C
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  ; 250 fF, sized on the extracted core against margin at ss and bandwidth at ff
 
 * Every NMOS is nfet_01v8_lvt at L = 0.25 um, where the threshold is low enough
 * for the inverters to sit just above it at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
@@ -34,7 +34,21 @@ xp3load out out vreg well sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=24 ad=17.4 as=1
 * PMOS well bias
 * The wells sit 0.3 V below vreg, which lowers the pfet_01v8 threshold by
 * about 80 mV on the slow, cold rail. The MIM ties them to vreg above about 17 MHz.
-xrtop vreg well vss sky130_fd_pr__res_high_po w=1.41 l=64.9
-xrbot well vss vss sky130_fd_pr__res_high_po w=1.41 l=239.7
-xcwell well vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The divider is drawn as 14 equal segments, three above the well node and eleven below,
+* and each segment carries its own contact resistance, so every one is listed.
+xrtop1 vreg rtop1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrtop2 rtop1 rtop2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrtop3 rtop2 well vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot1 well rbot1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot2 rbot1 rbot2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot3 rbot2 rbot3 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot4 rbot3 rbot4 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot5 rbot4 rbot5 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot6 rbot5 rbot6 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot7 rbot6 rbot7 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot8 rbot7 rbot8 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot9 rbot8 rbot9 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot10 rbot9 rbot10 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xrbot11 rbot10 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
+xcwell vreg well sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -1,0 +1,309 @@
+# tia_core layout, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
+
+set top tia_core
+set gds build/layout/$top.gds
+
+proc u {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# one contact, centred, at least its minimum size, with the metal below and above
+# stretched along dir (x or y) to the overlap that the rules ask on one pair of sides
+proc via {layer x y {width 0} {height 0} {dir y}} {
+    lassign [dict get {via1 {0.26 metal1 metal2 0.03 0.03 0} via2 {0.28 metal2 metal3 0.045 0 0.025}
+        via3 {0.32 metal3 metal4 0.03 0 0.03}} $layer] size below above stretch_below stretch_above grow_above
+    set width [expr {max($width, $size) / 2.0}]
+    set height [expr {max($height, $size) / 2.0}]
+    foreach {metal stretch} [list $below $stretch_below $above $stretch_above] {
+        set grow_x [expr {$dir eq "x" ? $stretch : 0}]
+        set grow_y [expr {$dir eq "y" ? $stretch : 0}]
+        if {$metal eq $above} {
+            set grow_x [expr {$grow_x + $grow_above}]
+            set grow_y [expr {$grow_y + $grow_above}]
+        }
+        rect $metal [expr {$x - $width - $grow_x}] [expr {$y - $height - $grow_y}] \
+            [expr {$x + $width + $grow_x}] [expr {$y + $height + $grow_y}]
+    }
+    rect $layer [expr {$x - $width}] [expr {$y - $height}] [expr {$x + $width}] [expr {$y + $height}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# draw one device into its own cell and place that cell with its centre at x y
+proc place {cell generator parameters x y} {
+    global top
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+    load $top
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+}
+
+# Finger geometry that the generator gives at these lengths (um): finger pitch, and gate
+# contact centre beyond the diffusion edge. Below L = 0.26 um the generator alternates the
+# gate contacts, even fingers below and odd fingers above.
+set nmos {generator sky130_fd_pr__nfet_01v8_lvt w 1.25 l 0.25 pitch 0.54 gate 0.275}
+set pmos {generator sky130_fd_pr__pfet_01v8 w 2.5 l 0.15 pitch 0.48 gate 0.32}
+
+proc ring_x {kind fingers} {
+    return [expr {($fingers + 2) * [dict get $kind pitch] / 2.0 + 0.57}]
+}
+proc ring_y {kind} {
+    return [expr {[dict get $kind w] / 2.0 + [dict get $kind gate] + 0.51}]
+}
+
+# A multi-finger device with one dummy finger at each end. Sources sit on both sides of
+# every dummy, and the dummy gates tie to the source. Each strip carries metal only over
+# the end where its bar runs (drains at the top, sources at the bottom), which keeps the
+# drain strips from facing the source strips on m1. Both gate rows leave on m2 towards
+# the gate line. Bars and stubs end on m3 lines at gate_x, drain_x and source_x.
+proc device {cell kind fingers x0 y0 side gate_x drain_x source_x} {
+    set n [expr {$fingers + 2}]
+    set pitch [dict get $kind pitch]
+    set half [expr {[dict get $kind w] / 2.0}]
+    set pad [expr {$half + [dict get $kind gate]}]
+    place $cell [dict get $kind generator] [list w [dict get $kind w] l [dict get $kind l] \
+        nf $n guard 1 viagt 100 viadrn -40 viasrc +40] $x0 $y0
+
+    # drains and sources
+    set bar 0.4
+    set top [expr {$y0 + $half - 0.035}]
+    set bottom [expr {$y0 - $half + 0.035}]
+    set left [expr {$x0 - $n / 2.0 * $pitch}]
+    set right [expr {$x0 + $n / 2.0 * $pitch}]
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$left + $j * $pitch}]
+        if {$j % 2 == 0 && $j > 0 && $j < $n} {
+            via via1 $x [expr {$top - $bar / 2}] 0 $bar
+        } else {
+            via via1 $x [expr {$bottom + $bar / 2}] 0 $bar
+        }
+    }
+    rect metal2 [expr {$left + 2 * $pitch - 0.16}] [expr {$top - $bar}] [expr {$drain_x + 0.14}] $top
+    via via2 $drain_x [expr {$top - $bar / 2}] 0 $bar x
+    rect metal2 [expr {$left - 0.16}] $bottom [expr {$source_x + 0.14}] [expr {$bottom + $bar}]
+    via via2 $source_x [expr {$bottom + $bar / 2}] 0 $bar x
+
+    # gate rows, odd fingers above and even fingers below, dummies left out
+    set first [expr {$left + 1.5 * $pitch}]
+    set last [expr {$right - 2.5 * $pitch}]
+    rect metal1 [expr {$first - 0.145}] [expr {$y0 + $pad - 0.115}] [expr {$last + 0.145}] [expr {$y0 + $pad + 0.115}]
+    rect metal1 [expr {$first + $pitch - 0.145}] [expr {$y0 - $pad - 0.115}] [expr {$last + $pitch + 0.145}] [expr {$y0 - $pad + 0.115}]
+    if {$side eq "left"} {
+        set upper $first
+        set lower [expr {$first + $pitch}]
+    } else {
+        set upper $last
+        set lower [expr {$last + $pitch}]
+    }
+    set stub_top [expr {$y0 + $pad + 0.015}]
+    set stub_bottom [expr {$y0 - $pad - 0.015}]
+    via via1 $upper $stub_top 0 0 x
+    via via1 $lower $stub_bottom 0 0 x
+    rect metal2 $upper [expr {$stub_top - 0.13}] $gate_x [expr {$stub_top + 0.13}]
+    rect metal2 $lower [expr {$stub_bottom - 0.13}] $gate_x [expr {$stub_bottom + 0.13}]
+    via via2 $gate_x $stub_top 0 0 x
+    via via2 $gate_x $stub_bottom 0 0 x
+
+    # dummy gates to the outer sources
+    set dummy [expr {$left + 0.5 * $pitch}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y0 - $pad - 0.115}] [expr {$left + 0.115}] [expr {$y0 + $half}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y0 - $pad - 0.115}] [expr {$dummy + 0.145}] [expr {$y0 - $pad + 0.115}]
+    set dummy [expr {$right - 0.5 * $pitch}]
+    rect metal1 [expr {$right - 0.115}] [expr {$y0 - $half}] [expr {$right + 0.115}] [expr {$y0 + $pad + 0.115}]
+    rect metal1 [expr {$dummy - 0.145}] [expr {$y0 + $pad - 0.115}] [expr {$right + 0.115}] [expr {$y0 + $pad + 0.115}]
+
+    # guard ring top side up to m2
+    set ring [expr {$y0 + [ring_y $kind]}]
+    set span [expr {[ring_x $kind $fingers] - 0.45}]
+    via via1 $x0 $ring [expr {2 * $span}] 0 x
+}
+
+load $top -silent
+
+# Bands from the bottom: NMOS loads, NMOS drivers, PMOS drivers, PMOS loads. Stages run
+# left to right in signal order, each with a channel to its right holding its output
+# line and a supply line (vss beside the NMOS bands, vreg beside the PMOS bands).
+set band_load_n 0.0
+set band_drive_n 3.6
+set band_drive_p 9.0
+set band_load_p 14.0
+set stages {
+    1 {32 12 32 12}
+    2 {20 12 20 12}
+    3 {32 24 32 24}
+}
+set line_in 0.0
+set edge [expr {$line_in + 0.7}]
+set gate_line $line_in
+foreach {stage fingers} $stages {
+    lassign $fingers drive_n load_n drive_p load_p
+    set half 0
+    foreach {kind count} [list $nmos $drive_n $nmos $load_n $pmos $drive_p $pmos $load_p] {
+        set half [expr {max($half, [ring_x $kind $count] + 0.085)}]
+    }
+    set centre [expr {$edge + $half}]
+    set out_line [expr {$centre + $half + 0.7}]
+    set supply_line [expr {$out_line + 1.0}]
+    device tia_core_n${stage} $nmos $drive_n $centre $band_drive_n left $gate_line $out_line $supply_line
+    device tia_core_n${stage}load $nmos $load_n $centre $band_load_n right $out_line $out_line $supply_line
+    device tia_core_p${stage} $pmos $drive_p $centre $band_drive_p left $gate_line $out_line $supply_line
+    device tia_core_p${stage}load $pmos $load_p $centre $band_load_p right $out_line $out_line $supply_line
+    lappend out_lines $out_line
+    lappend supply_lines $supply_line
+    set gate_line $out_line
+    set edge [expr {$supply_line + 0.7}]
+}
+set well_line [expr {[lindex $supply_lines end] + 1.0}]
+set vss_line [expr {$well_line + 1.0}]
+
+# signal and supply lines on m3
+set pad_n [expr {[dict get $nmos w] / 2.0 + [dict get $nmos gate]}]
+set pad_p [expr {[dict get $pmos w] / 2.0 + [dict get $pmos gate]}]
+set strap_vss {-4.2 -2.2}
+set strap_vreg [list [expr {$band_load_p + 3.0}] [expr {$band_load_p + 5.0}]]
+set vss_top [expr {$band_drive_n + [ring_y $nmos] + 0.3}]
+set vreg_bottom [expr {$band_drive_p - [dict get $pmos w] / 2.0 - 0.2}]
+rect metal3 [expr {$line_in - 0.2}] [expr {$band_drive_n - $pad_n - 0.3}] [expr {$line_in + 0.2}] [expr {$band_drive_p + $pad_p + 0.3}]
+foreach line $out_lines {
+    rect metal3 [expr {$line - 0.2}] [expr {$band_load_n - $pad_n - 0.3}] [expr {$line + 0.2}] [expr {$band_load_p + $pad_p + 0.3}]
+}
+foreach line $supply_lines {
+    rect metal3 [expr {$line - 0.2}] [lindex $strap_vss 0] [expr {$line + 0.2}] $vss_top
+    via via3 $line [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
+    rect metal3 [expr {$line - 0.2}] $vreg_bottom [expr {$line + 0.2}] [lindex $strap_vreg 1]
+    via via3 $line [expr {[lindex $strap_vreg 1] - 1.0}] 0 0 y
+}
+
+# guard ring bars: vss for the NMOS bands, the well node for the PMOS bands
+set ring_left [expr {$line_in + 0.7}]
+foreach band [list $band_load_n $band_drive_n] {
+    set y [expr {$band + [ring_y $nmos]}]
+    rect metal2 $ring_left [expr {$y - 0.13}] [expr {$vss_line + 0.2}] [expr {$y + 0.13}]
+    foreach line [concat $supply_lines $vss_line] {
+        via via2 $line $y 0 0 x
+    }
+}
+foreach band [list $band_drive_p $band_load_p] {
+    set y [expr {$band + [ring_y $pmos]}]
+    rect metal2 $ring_left [expr {$y - 0.13}] [expr {$well_line + 0.2}] [expr {$y + 0.13}]
+    via via2 $well_line $y 0 0 x
+}
+
+# one n-well under every PMOS
+rect nwell [expr {$ring_left - 0.5}] [expr {$band_drive_p - [ring_y $pmos] - 0.6}] \
+    [expr {[lindex $supply_lines end] - 1.0}] [expr {$band_load_p + [ring_y $pmos] + 0.6}]
+
+# feedback network left of the input line, R_F beside C_F
+set cf_size 11.2
+set cf_half [expr {$cf_size / 2.0 + 0.93}]
+set cf_x [expr {$line_in + 0.2 - $cf_half}]
+set cf_y [expr {($band_drive_n + $band_drive_p) / 2.0}]
+place tia_core_cf sky130_fd_pr__cap_mim_m3_1 [list w $cf_size l $cf_size] $cf_x $cf_y
+set rf_x [expr {$cf_x - $cf_half - 0.8 - 2.255}]
+set rf_y $cf_y
+place tia_core_rf sky130_fd_pr__res_high_po_2p85 {w 2.85 l 9.6 guard 1 viagb 100} $rf_x $rf_y
+
+# R_F to in: bottom contact over to C_F's bottom plate
+set y [expr {$rf_y - 5.8}]
+via via1 $rf_x $y 0 0 x
+via via2 $rf_x $y 0 0 x
+rect metal3 [expr {$rf_x - 0.2}] [expr {$y - 0.2}] [expr {$cf_x - $cf_half + 0.5}] [expr {$y + 0.2}]
+
+# R_F to fb: top contact up to m4, over to C_F's top plate and out to the right edge
+set y [expr {$rf_y + 6.3}]
+via via1 $rf_x $y 0 0 x
+via via2 $rf_x $y 0 0 x
+via via3 $rf_x $y 0 0 x
+rect metal3 [expr {$rf_x - 0.4}] [expr {$y - 0.4}] [expr {$rf_x + 0.4}] [expr {$y + 0.4}]
+set fb_y [expr {max($cf_y + $cf_size / 2.0 + 1.0, $y + 0.3)}]
+rect metal4 [expr {$rf_x - 0.3}] [expr {$y - 0.3}] [expr {$rf_x + 0.3}] [expr {$fb_y + 0.6}]
+rect metal4 [expr {$cf_x - 2.0}] [expr {$cf_y + $cf_size / 2.0 - 1.5}] [expr {$cf_x + 2.0}] [expr {$fb_y + 0.6}]
+rect metal4 [expr {$rf_x - 0.3}] $fb_y [expr {[lindex $out_lines end] + 0.6}] [expr {$fb_y + 0.6}]
+
+# R_F guard ring down to the vss strap
+set y [expr {$rf_y - 7.445}]
+via via1 $rf_x $y 0 0 x
+via via2 $rf_x $y 0 0 x
+rect metal3 [expr {$rf_x - 0.2}] [lindex $strap_vss 0] [expr {$rf_x + 0.2}] $y
+via via3 $rf_x [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
+
+# supply straps
+set left_end [expr {$rf_x - 2.5}]
+set right_end [expr {$vss_line + 0.5}]
+rect metal4 $left_end [lindex $strap_vss 0] $right_end [lindex $strap_vss 1]
+rect metal4 $left_end [lindex $strap_vreg 0] $right_end [lindex $strap_vreg 1]
+
+# Well divider and its MIM above the vreg strap. The divider is 14 equal segments in one
+# guard ring, three from vreg to the well node and eleven from there to vss, joined at
+# alternate ends. The MIM's bottom plate is the well node, its top plate vreg.
+set base [expr {[lindex $strap_vreg 1] + 1.4}]
+set divider_x [expr {$well_line - 0.7 - 13.82}]
+set divider_y [expr {$base + 13.075}]
+set mim_x [expr {$divider_x - 13.82 - 0.8 - 10.93}]
+set mim_y [expr {$base + 10.2}]
+place tia_core_divider sky130_fd_pr__res_high_po_1p41 {w 1.41 l 20.33 nx 14 guard 1 viagb 100} $divider_x $divider_y
+place tia_core_cwell sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} $mim_x $mim_y
+set contact_top [expr {$divider_y + 11.16}]
+set contact_bottom [expr {$divider_y - 11.16}]
+for {set segment 1} {$segment < 14} {incr segment} {
+    set x [expr {$divider_x + ($segment - 7.5) * 1.89}]
+    set y [expr {$segment % 2 ? $contact_top : $contact_bottom}]
+    rect metal1 [expr {$x - 0.655}] [expr {$y - 1.0}] [expr {$x + 1.89 + 0.655}] [expr {$y + 1.0}]
+}
+
+# vreg: first segment and the MIM's top plate down to the strap
+set x [expr {$divider_x - 6.5 * 1.89}]
+via via1 $x $contact_bottom 0 0 x
+via via2 $x $contact_bottom 0 0 x
+via via3 $x $contact_bottom 0 0 x
+rect metal3 [expr {$x - 0.3}] [expr {$contact_bottom - 0.3}] [expr {$x + 0.3}] [expr {$contact_bottom + 0.3}]
+rect metal4 [expr {$x - 0.4}] [lindex $strap_vreg 0] [expr {$x + 0.4}] [expr {$contact_bottom + 0.4}]
+rect metal4 [expr {$mim_x - 8.0}] [lindex $strap_vreg 0] [expr {$mim_x + 8.0}] [expr {$mim_y - 9.3}]
+
+# well node: third and fourth segments' junction to the MIM and to the PMOS guard rings
+set x [expr {$divider_x - 4.0 * 1.89}]
+via via1 $x $contact_top 0 0 x
+via via2 $x $contact_top 0 0 x
+rect metal3 [expr {$mim_x + 8.5}] [expr {$contact_top - 0.25}] [expr {$well_line + 0.2}] [expr {$contact_top + 0.25}]
+rect metal3 [expr {$mim_x + 8.5}] [expr {$mim_y + 10.0}] [expr {$mim_x + 10.9}] [expr {$contact_top + 0.25}]
+rect metal3 [expr {$well_line - 0.2}] [expr {$band_drive_p + [ring_y $pmos] - 0.3}] [expr {$well_line + 0.2}] [expr {$contact_top + 0.25}]
+
+# vss: last segment and the divider's guard ring out to the vss line
+set x [expr {$divider_x + 6.5 * 1.89}]
+via via1 $x $contact_bottom 0 0 x
+rect metal2 $x [expr {$contact_bottom - 0.13}] $vss_line [expr {$contact_bottom + 0.13}]
+via via2 $vss_line $contact_bottom 0 0 x
+set y [expr {$divider_y - 12.81}]
+via via1 [expr {$divider_x + 10.0}] $y 0 0 x
+rect metal2 [expr {$divider_x + 10.0}] [expr {$y - 0.13}] $vss_line [expr {$y + 0.13}]
+via via2 $vss_line $y 0 0 x
+rect metal3 [expr {$vss_line - 0.2}] [lindex $strap_vss 0] [expr {$vss_line + 0.2}] [expr {$contact_bottom + 0.3}]
+via via3 $vss_line [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
+
+# ports
+set middle [expr {($band_drive_n + $band_drive_p) / 2.0}]
+pin in metal3 [expr {$line_in - 0.2}] [expr {$middle - 0.2}] [expr {$line_in + 0.2}] [expr {$middle + 0.2}] 1
+set x [lindex $out_lines end]
+pin out metal3 [expr {$x - 0.2}] [expr {$middle - 0.2}] [expr {$x + 0.2}] [expr {$middle + 0.2}] 2
+pin fb metal4 [expr {$x - 0.6}] $fb_y [expr {$x + 0.6}] [expr {$fb_y + 0.6}] 3
+pin vreg metal4 [expr {$right_end - 2.0}] [lindex $strap_vreg 0] $right_end [lindex $strap_vreg 1] 4
+pin vss metal4 [expr {$right_end - 2.0}] [lindex $strap_vss 0] $right_end [lindex $strap_vss 1] 5
+
+select top cell
+puts "tia_core: [join [lrange [box values] 0 3]] size [box width] x [box height]"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
