@@ -6,7 +6,7 @@ OWN_BENCHES := tia_op vth_sweep ldo_op cmp_delay injector_dc
 
 .PHONY: all rtl layout pictures deps tools unit signoff pending test op crossings mismatch clean
 
-all: deps tools rtl
+all: deps tools rtl layout
 	signoff sim signoff/kregfront.toml prbs --corner tt
 
 rtl: build/selftest.vvp
@@ -68,7 +68,7 @@ CROSSINGS := \
   ff_1v62_70c_highrc:--corner=fast_highrc,--at=vdd=1.62 \
   ff_1v98_70c_highrc:--corner=fast_highrc
 
-crossings: deps tools rtl
+crossings: deps tools rtl layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; options=$$(echo $${crossing#*:} | tr ',' ' ' | sed 's/--at=/--at /g; s/--corner=/--corner /'); \
@@ -80,7 +80,7 @@ crossings: deps tools rtl
 	  $(PYTHON) -m meas.records crossings build/crossings; } > doc/crossings.md
 
 # The decision bench at 200 mismatch samples, outside CI; the summary goes into the design notes.
-mismatch: deps tools rtl
+mismatch: deps tools rtl layout
 	signoff sim signoff/kregfront.toml decision --corner tt --samples 200 -j 6 --out build/mismatch | tail -3
 	$(PYTHON) -m meas.records mismatch build/mismatch
 

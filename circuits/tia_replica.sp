@@ -2,7 +2,7 @@
 .subckt tia_replica in out fb vreg vss
 
 * feedback
-xrf fb in vss sky130_fd_pr__res_high_po w=2.85 l=9.78
+xrf fb in vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.6  ; the core's R_F, so both track
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * a quarter of every tia_core device
