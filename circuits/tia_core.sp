@@ -5,7 +5,7 @@
 
 * feedback
 xrf fb in vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.6  ; 1.25 kOhm at tt and 27 C
-xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  ; 250 fF, sized on the extracted core against margin at ss and bandwidth at ff
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  ; 160 fF
 
 * Every NMOS is nfet_01v8_lvt at L = 0.25 um, where the threshold is low enough
 * for the inverters to sit just above it at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
@@ -22,8 +22,8 @@ xp1load stage1 stage1 vreg well sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=8.7
 * stage 2
 xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.25 nf=20 ad=7.25 as=7.25 pd=36.6 ps=36.6
 xp2 stage2 stage1 vreg well sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=20 ad=14.5 as=14.5 pd=61.6 ps=61.6
-xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=12 ad=4.35 as=4.35 pd=22 ps=22  ; gain about 1.4
-xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=8.7 as=8.7 pd=37 ps=37
+xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=16 ad=5.8 as=5.8 pd=29.3 ps=29.3  ; gain about 1.1, loop gain 3 at ss
+xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=16 ad=11.6 as=11.6 pd=49.3 ps=49.3
 
 * stage 3
 xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=32 ad=11.6 as=11.6 pd=58.6 ps=58.6  ; drives tia_buffer and R_F

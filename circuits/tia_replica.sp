@@ -3,7 +3,7 @@
 
 * feedback
 xrf fb in vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.6  ; the core's R_F, so both track
-xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * a quarter of every tia_core device
 
@@ -16,8 +16,8 @@ xp1load stage1 stage1 vreg well sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=3 ad=2.1
 * stage 2
 xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 nf=5 ad=1.81 as=1.81 pd=9.15 ps=9.15
 xp2 stage2 stage1 vreg well sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=3.62 as=3.62 pd=15.4 ps=15.4
-xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.25 nf=3 ad=1.09 as=1.09 pd=5.49 ps=5.49
-xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=3 ad=2.17 as=2.17 pd=9.24 ps=9.24
+xn2load stage2 stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=4 ad=1.45 as=1.45 pd=7.32 ps=7.32
+xp2load stage2 stage2 vreg well sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=12.3 ps=12.3
 
 * stage 3
 * Stage 3 carries R_F's current, half of the core's for the same code, so it is

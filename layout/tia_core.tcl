@@ -142,7 +142,7 @@ set band_drive_p 9.0
 set band_load_p 14.0
 set stages {
     1 {32 12 32 12}
-    2 {20 12 20 12}
+    2 {20 16 20 16}
     3 {32 24 32 24}
 }
 set line_in 0.0
@@ -207,7 +207,7 @@ rect nwell [expr {$ring_left - 0.5}] [expr {$band_drive_p - [ring_y $pmos] - 0.6
     [expr {[lindex $supply_lines end] - 1.0}] [expr {$band_load_p + [ring_y $pmos] + 0.6}]
 
 # feedback network left of the input line, R_F beside C_F
-set cf_size 11.2
+set cf_size 8.9
 set cf_half [expr {$cf_size / 2.0 + 0.93}]
 set cf_x [expr {$line_in + 0.2 - $cf_half}]
 set cf_y [expr {($band_drive_n + $band_drive_p) / 2.0}]
@@ -221,6 +221,7 @@ set y [expr {$rf_y - 5.8}]
 via via1 $rf_x $y 0 0 x
 via via2 $rf_x $y 0 0 x
 rect metal3 [expr {$rf_x - 0.2}] [expr {$y - 0.2}] [expr {$cf_x - $cf_half + 0.5}] [expr {$y + 0.2}]
+rect metal3 [expr {$cf_x - $cf_half + 0.1}] [expr {$y - 0.2}] [expr {$cf_x - $cf_half + 0.5}] $cf_y
 
 # R_F to fb: top contact up to m4, over to C_F's top plate and out to the right edge
 set y [expr {$rf_y + 6.3}]
