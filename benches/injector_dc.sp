@@ -38,17 +38,25 @@ xhc1 c1n 0 0 vdig vdig code1 sky130_fd_sc_hd__inv_1
 xhc0 c0n 0 0 vdig vdig code0 sky130_fd_sc_hd__inv_1
 
 * TIA input nodes held by sources
-vinn in 0 dc {vin}
+vinn in 0 dc {vin} ac 1
 vrin rin 0 dc {vin}
 
 xdut iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdut 0 injector
 
-.save v(vdig) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3) v(bit3) i(vdut)
+.save v(vdig) v(in) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3) v(bit3) i(vdut) v(xdut.dump) v(xdut.dump_gate)
 
 .control
 op
 let vhigh = v(vdig)
 set hi = "$&vhigh"
+
+* dump level and input capacitance with every bit off
+let offset = (v(xdut.dump) - v(in))*1e3
+echo "dump_offset_code0_mv = $&offset"
+print v(xdut.dump_gate)
+ac lin 1 100meg 100meg
+let cin = -imag(i(vinn))/(2*pi*100e6)*1e15
+echo "c_in_off_ff = $&cin"
 
 * currents for the listed codes at 0.65 V
 alter vb3 dc = 0
@@ -127,6 +135,8 @@ alter vc0 dc = $hi
 op
 let iin = -i(vinn)*1e6
 echo "i_in_code15_ua = $&iin"
+let offset = (v(xdut.dump) - v(in))*1e3
+echo "dump_offset_code15_mv = $&offset"
 
 * code 12 at the ends of the input range
 alter vc3 dc = 0
@@ -139,10 +149,14 @@ alter vinn dc = 0.6
 op
 let e060 = (-i(vinn)*1e6/60 - 1)*100
 echo "err12_in060_pct = $&e060"
+let offset = (v(xdut.dump) - v(in))*1e3
+echo "dump_offset_in060_mv = $&offset"
 alter vinn dc = 0.75
 op
 let e075 = (-i(vinn)*1e6/60 - 1)*100
 echo "err12_in075_pct = $&e075"
+let offset = (v(xdut.dump) - v(in))*1e3
+echo "dump_offset_in075_mv = $&offset"
 
 * bit 3 step into 0.65 V
 alter vinn dc = 0.65

@@ -49,6 +49,6 @@ let sent = v(xbench.bit3)
 let difference = v(ref) - v(out)
 set wr_singlescale
 set wr_vecnames
-wrdata prbs.txt v(vdd) v(clk_cmp) sent difference v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
+wrdata prbs.txt v(vdd) v(clk_cmp) sent difference v(out) v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 .endc
 .end

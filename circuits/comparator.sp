@@ -1,4 +1,4 @@
-* StrongARM comparator with static PMOS preamp and NAND SR latch
+* StrongARM comparator with static PMOS preamp and SR latch
 .subckt comparator clk inp inn dout vdd vss
 
 * preamp bias, about 5 uA
@@ -36,39 +36,46 @@ xlxp ap an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.
 xlxn an ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * clock inversion
-xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 pd=6.6 ps=8.6
+xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 pd=6.6 ps=8.6
+xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.45 as=1.74 pd=10.9 ps=13.3
 
 * latch tail switch
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=3.48 pd=19.5 ps=23.4
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=4.35 as=5.22 pd=29.2 ps=35.0
 
 * latch input pair, the preamp swaps polarity
+* Kept at 12 um. A wider pair decides faster but loads ap and an, and at ss the preamp then
+* cannot slew back from a long run of equal bits before the next edge (errors in prbs at slow).
 xsp xp an tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=2.2 as=2.6 pd=14.9 ps=17.8
 xsn xn ap tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=2.2 as=2.6 pd=14.9 ps=17.8
 
-* cross-coupled pair
-xlpp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 pd=6.6 ps=8.6
-xlpn outp outn xn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 pd=6.6 ps=8.6
+* cross-coupled pair, lvt PMOS to start regenerating earlier on the 1.62 V rail at ss
+xlpp outn outp xp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xlpn outp outn xn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xlnp outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.65 as=0.87 pd=5.4 ps=6.6
 xlnn outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.65 as=0.87 pd=5.4 ps=6.6
 
 * reset outputs only, xp and xn settle one threshold up
-xrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The high output, its x node and the tail all drain through this device. At 1 um they are
+* down within about 0.35 ns at ss, so the kick on ap and an dies early in the reset phase.
+xrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* active-low set and reset
-xsip setb outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsipp setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrin resetb outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrinp resetb outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* active-low set and reset, skewed to fall fast
+xsip setb outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsipp setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrin resetb outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrinp resetb outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NAND SR latch
-xq1p dout setb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2p dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq1n dout setb q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2n q1 doutb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1p doutb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2p doutb dout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1n doutb resetb b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2n b1 dout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SR latch
+* Each side is pulled up from its set or reset inverter and pulled down straight from the
+* opposite latch output, one gate fewer than a NAND latch. The weak keeper holds the state
+* while both outputs are reset.
+xqp dout setb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqn dout outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp doutb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbn doutb outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkqp dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkqn dout doutb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkbp doutb dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkbn doutb dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

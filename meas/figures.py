@@ -251,3 +251,36 @@ def sampled_decisions(time, clock, sent, difference, dout, vdd, settle=1e-9, ski
     if not ones or not zeros:
         raise MeasureError("the sampled bits are not both 0 and 1")
     return errors, margin, min(ones), min(zeros), len(edges)
+
+
+def falling_edges(time, signal, threshold):
+    """Times where a signal falls through a threshold, interpolated."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
+def wrong_way_excursion(time, bit, out, vdd, direction, window=2e-9, lead=100e-12):
+    """Largest move of out against its settling direction after a bit edge (V).
+
+    A sent 1 pulls out down, so after a rising bit (direction +1) any rise of out over
+    its level just ahead of the edge is wrong-way, and after a falling bit (direction
+    -1) any drop. The level is read lead before the edge and the excursion within
+    window after it. Edges too close to either end of the run are left out.
+    """
+    if direction not in (1, -1):
+        raise MeasureError(f"direction {direction} is neither 1 nor -1")
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if len(time) != len(out) or len(time) != len(bit):
+        raise MeasureError("time, bit and out differ in length")
+    find = rising_edges if direction == 1 else falling_edges
+    edges = find(time, bit, vdd / 2)
+    edges = edges[(edges - lead >= time[0]) & (edges + window <= time[-1])]
+    if len(edges) == 0:
+        raise MeasureError("the bit has no edge of that direction inside the run")
+    worst_excursion = 0.0
+    for edge in edges:
+        level = np.interp(edge - lead, time, out)
+        inside = (time >= edge - lead) & (time <= edge + window)
+        excursion = direction * (out[inside] - level)
+        worst_excursion = max(worst_excursion, float(np.max(excursion)))
+    return worst_excursion

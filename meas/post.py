@@ -106,17 +106,32 @@ def prbs():
     # The deck resets at 12 ns and enables at 20 ns; the comparator edges at 4, 8, 12,
     # 16 and 20 ns come before the first PRBS bit and are not decisions of the test.
     _, margin, worst_one, worst_zero, count = _decisions(data, skip=5)
+    time, sent, out = figures._need(data, "time", "sent", "v(out)")
     return {
         "errors": errors,
         "worst_one_mv": worst_one * 1e3,
         "worst_zero_mv": worst_zero * 1e3,
         "decisions": count,
+        "glitch_rise_mv": figures.wrong_way_excursion(time, sent, out, vdd, 1) * 1e3,
+        "glitch_fall_mv": figures.wrong_way_excursion(time, sent, out, vdd, -1) * 1e3,
     }
 
 
 def decision():
     errors, margin, worst_one, worst_zero, count = _decisions(_load("decision.txt"), skip=2)
     return {"errors": errors, "margin_mv": margin * 1e3, "decisions": count}
+
+
+def glitch():
+    result = {}
+    for name, path, bit in (("glitch", "glitch_injector.txt", "v(xbench.bit3)"),
+                            ("photodiode", "glitch_photodiode.txt", "v(sent)")):
+        data = _load(path)
+        time, sent, out = figures._need(data, "time", bit, "v(out)")
+        vdd = _supply(data)
+        result[f"{name}_rise_mv"] = figures.wrong_way_excursion(time, sent, out, vdd, 1) * 1e3
+        result[f"{name}_fall_mv"] = figures.wrong_way_excursion(time, sent, out, vdd, -1) * 1e3
+    return result
 
 
 def power():
@@ -127,7 +142,8 @@ def power():
 
 
 BENCHES = {name: globals()[name] for name in (
-    "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "injector", "prbs", "decision", "power")}
+    "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "injector", "prbs", "decision", "glitch",
+    "power")}
 
 
 def main(argv):

@@ -262,3 +262,56 @@ def test_double_injection_recovers_a_loaded_loop():
 def test_double_injection_without_signal_fails():
     with pytest.raises(MeasureError):
         figures.double_injection([1.0], [0.0], [0.5])
+
+
+# switching glitch
+
+def glitch_waveform(spikes, step=-0.12, bit_period=4e-9, delay=0.4e-9):
+    """Bits alternate 0, 1 from t = 2 ns. out follows each bit with a delayed
+    exponential of step, and each rising bit k adds a wrong-way spike of spikes[k]
+    that is over before out starts to move."""
+    time = np.arange(0, 2e-9 + 2 * bit_period * len(spikes) + 2e-9, 5e-12)
+    bit = np.zeros_like(time)
+    target = np.zeros_like(time)
+    out = np.full_like(time, 0.7)
+    for index, spike in enumerate(spikes):
+        rise = 2e-9 + 2 * index * bit_period + bit_period
+        bit[(time >= rise) & (time < rise + bit_period)] = 1.8
+        target[(time >= rise + delay) & (time < rise + bit_period + delay)] = step
+        out += spike * np.exp(-((time - rise - 0.15e-9) / 0.05e-9) ** 2)
+    settled = np.zeros_like(time)
+    for index in range(1, len(time)):
+        settled[index] = settled[index - 1] + (target[index] - settled[index - 1]) * (1 - math.exp(-5e-12 / 0.3e-9))
+    return time, bit, out + settled
+
+
+def test_glitch_finds_the_largest_spike_in_both_orders():
+    for spikes in ([0.030, 0.080], [0.080, 0.030]):
+        time, bit, out = glitch_waveform(spikes)
+        assert figures.wrong_way_excursion(time, bit, out, 1.8, 1) == pytest.approx(0.080, abs=0.002)
+
+
+def test_glitch_of_a_clean_step_is_near_zero():
+    time, bit, out = glitch_waveform([0.0, 0.0])
+    assert figures.wrong_way_excursion(time, bit, out, 1.8, 1) < 0.001
+    # the fall after a rising bit is the right way, so it never counts
+    assert figures.wrong_way_excursion(time, bit, out, 1.8, -1) < 0.001
+
+
+def test_glitch_direction_matters():
+    time, bit, out = glitch_waveform([0.040, 0.040])
+    assert figures.wrong_way_excursion(time, bit, out, 1.8, 1) == pytest.approx(0.040, abs=0.002)
+    # the mirrored channel has its spikes after falling bits
+    assert figures.wrong_way_excursion(time, 1.8 - bit, 1.4 - out, 1.8, -1) == pytest.approx(0.040, abs=0.002)
+    # with the sign of out swapped, the whole step is wrong-way
+    assert figures.wrong_way_excursion(time, bit, 1.4 - out, 1.8, 1) == pytest.approx(0.120, abs=0.003)
+
+
+def test_glitch_needs_edges_and_matching_vectors():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        figures.wrong_way_excursion(time, np.zeros(101), np.zeros(101), 1.8, 1)
+    with pytest.raises(MeasureError):
+        figures.wrong_way_excursion(time, np.zeros(100), np.zeros(101), 1.8, 1)
+    with pytest.raises(MeasureError):
+        figures.wrong_way_excursion(time, np.zeros(101), np.zeros(101), 1.8, 0)

@@ -20,7 +20,7 @@ def test_unknown_bench_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start",
-                                   "injector", "prbs", "decision", "power"])
+                                   "injector", "prbs", "decision", "glitch", "power"])
 def test_missing_curves_fail(bench, tmp_path):
     result = run(bench, tmp_path)
     assert result.returncode == 1
