@@ -174,5 +174,21 @@ echo "tstep_ns = $&tns"
 set wr_singlescale
 set wr_vecnames
 wrdata injector_step.txt iout v(bit3)
+
+* dump loop against a 10 mV step of in, every bit off
+alter @vb3[pulse] = [ 0 0 2n 50p 50p 10n 20n ]
+alter vb2 dc = 0
+alter @vinn[pulse] = [ 0.65 0.66 2n 50p 50p 20n 40n ]
+tran 5p 12n
+let follow = v(xdut.dump) - v(in)
+meas tran dump_before avg follow from=1n to=2n
+meas tran dump_peak max v(xdut.dump) from=2n to=12n
+meas tran dump_end avg follow from=11n to=12n
+let overshoot = (dump_peak - 0.66 - dump_end)/0.01*100
+echo "dump_step_overshoot_pct = $&overshoot"
+let outside = abs(follow - dump_end) - 0.001
+meas tran dump_settle when outside=0 fall=last
+let settle_ns = dump_settle*1e9 - 2
+echo "dump_step_settle_ns = $&settle_ns"
 .endc
 .end

@@ -72,14 +72,16 @@ xiin3 bit3n bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * dump node for the main bits
 * The off current goes to dump, which is held at the level of in, so the common node of a
 * steering pair no longer swings by 0.7 V and dumps its charge into the TIA input at every
-* rising bit. A slow OTA sets the level and a native follower carries the bit steps.
-xdt dump_tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rising bit. An OTA sets the level and a native follower carries the bit steps.
+xdt dump_tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xdpa dump_mirror in dump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpb dump_gate dump dump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdma dump_mirror dump_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdmb dump_gate dump_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole of the level loop, crossing near 50 MHz
-xdc dump_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdma dump_mirror dump_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdmb dump_gate dump_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole of the level loop
+* The follower's gate moves by about 50 mV at every bit, and the 10 uA OTA must bring dump
+* back to in within one bit (4 ns), so this cap is small.
+xdc dump_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * native device, so the gate stays inside the OTA's output range at ss and 0 C
 xdf vdd dump_gate dump vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=4 ad=3.63 as=4.35 pd=24.4 ps=29.2
 * 20 uA keeps the follower on when every bit is steered to in
