@@ -12,7 +12,7 @@ These notes keep the failures we met while bringing up the first cut of the chan
 
 **Replica threshold offset.** The quarter-scale replica, fed half the code current, sits 14 mV toward the idle level at slow (`tia_op`, `threshold_offset_mv`), 9.8 mV at tt and 5.5 mV at fast. The swing for code 12 is 123 mV at slow, 117 mV at tt and 89 mV at fast. In the whole-channel PRBS bench the worst one and worst zero keep 65 and 45 mV from the threshold at tt, 75 and 39 mV at slow and 47 and 38 mV at fast.
 
-**Loop margin at ss with low R and C.** At the crossing ss, 1.62 V, 0 C with low R and C (now the corner `slow_lowrc`) the main loop kept 43.2 degrees with C_F at 100 fF (`tia_loop`, slow_lowrc). The stage poles cannot reach 2 GHz there, so the margin has to come from the R_F-C_F zero. A sweep of C_F on the schematic gave 45.7, 47.8, 53.1 and 55.2 degrees at 130, 160, 250 and 300 fF. We took 250 fF in the core and the replica, which keeps the bandwidth at 376 MHz at fast and 231 MHz at `fast_highrc` (`ac`), above the 200 MHz row but under the 240 MHz that the architecture aims at. Transimpedance at fast is unchanged at 62.9 dBOhm.
+**Loop margin at ss with low R and C.** At the crossing ss, 1.62 V, 0 C with low R and C (now the corner `slow_lowrc`) the main loop kept 43.2 degrees with C_F at 100 fF (`tia_loop`, slow_lowrc, schematic). The stage poles cannot reach 2 GHz there. A sweep of C_F on the schematic gave 45.7, 47.8, 53.1 and 55.2 degrees at 130, 160, 250 and 300 fF, and 250 fF was drawn. On the extracted core that fell to 47.5 degrees, with 230 MHz of bandwidth at `fast_highrc`, and a larger C_F traded one for the other (275 fF gave 48.7 degrees and 214 MHz, 300 fF gave 50.0 degrees and 197 MHz, both extracted). C_F alone could not give 5 degrees to spare. The loop gain was the better lever. Stage 2's diode load is now a third wider (20/40 um, 16 fingers), which lowers the stage's gain to about 1.1 and the loop gain at ss from 4.0 to 3.0, and moves the stage 2 pole up. With C_F back down to 160 fF the extracted core gives 59.5 degrees at `slow_lowrc`, 275 MHz at `fast_highrc`, 437 MHz and 62.06 dBOhm at fast, and 7.35 pA/rtHz of noise at slow and 70 C (`tia_loop`, `ac`, `noise`). The replica's stage 2 load follows at a quarter.
 
 **Replica threshold off centre.** With R_F and code current scaled as planned, the replica sat 14 to 17 mV toward the idle level at slow and `slow_lowrc` (`tia_op`, `threshold_offset_mv`). The cause is the replica's third stage, which carries R_F's current. For the same code that current is half of the core's, but the stage was drawn at a quarter of the core's widths, so at ss it ran at twice the core's current density and compressed. A longer R_F in the replica moved the offset the wrong way at the other corners (l = 12 um gave worst one and worst zero of 52/35 mV at `slow_lowrc` and 41/63 mV at `fast_highrc` in `prbs`). The replica's third stage and its load are now at half scale and R_F is the core's again. `tia_op` then gives offsets of 2.3 to 5.1 mV at the five corners, and `prbs` gives worst one and worst zero of 48/38 mV at `slow_lowrc`, 55/53 at slow, 56/50 at tt, 42/40 at fast and 51/53 at `fast_highrc`. The replica draws 416 uA at tt (it was about 300 uA) and 1.14 mA at fast, so the regulator carries 6.3 mA at fast.
 
@@ -21,6 +21,18 @@ These notes keep the failures we met while bringing up the first cut of the chan
 **Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
 
 **Current at fast.** `tia_op` at fast gives 3.20 mA in the core, 1.55 mA in the buffer and 1.19 mA in the two replicas, so the regulator carries 5.9 mA there. That is inside the 0.1 to 8 mA the LDO is designed for, but over the 5 mA of the phase-margin row, where the fast corner has its least margin (50 degrees). The whole-channel PRBS bench at fast runs with this load and passes.
+
+## Layout of the TIA core and buffer
+
+The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffer.tcl` from the kit's Magic generators, and `signoff run signoff/tia_core.toml` and `signoff/tia_buffer.toml` pass DRC and LVS. The core is 80.6 by 50.7 um and the buffer 54.7 by 50.6 um, most of it the buffer's well divider.
+
+**Wiring capacitance on the stage outputs.** The first extraction lost 7 degrees of loop margin at `slow_lowrc` against the schematic (45.7 against 52.6). About 75 fF sat on each of `stage1`, `stage2` and `out`, mostly m1 drain strips facing source strips along every finger and m2 bars across the whole finger width. The generator's `viadrn -40 viasrc +40` now puts metal only over the end of each strip where its bar runs, and the bars are 0.4 um wide at the strip ends. That brought the margin back to 47.7 degrees before the loop-gain change above.
+
+**Resistor model names.** Magic extracts the width-specific resistor models (`res_high_po_2p85`, `res_high_po_1p41`), so the schematics name those. R_F is 2.85 by 9.6 um, which gives the old 1.23 kOhm at tt. Each divider is drawn as equal segments in one guard ring (3 + 11 in the core, 6 + 22 in the buffer), and each segment is listed in the schematic because each carries its own contact resistance. The well node sits within 2 mV of the old divider's.
+
+**Rule checks met on the way.** A MIM sat within 1.34 um of an unrelated m3 line (capm.11), a via2 sat under the buffer's well MIM plate (capm.8), and m3 ran too close to a wide plate (met3.3d). Each was moved. With C_F cut to 160 fF, R_F's m3 lead no longer reached the smaller bottom plate and LVS found R_F open at `in`. The lead now turns up into the plate.
+
+**An extraction artefact on C_F.** Magic counts m4 over m3 inside the MIM as wiring, because its capacitor plane does not shield between them. That adds about 12 fF from `fb` to `in` beside C_F, so the extracted figures are slightly pessimistic. The channel top keeps its 30 fF estimate for `in` on top of the 31 fF that the extracted core carries, which is pessimistic too.
 
 ## LDO
 
