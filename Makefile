@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OWN_BENCHES := tia_op vth_sweep ldo_op cmp_delay injector_dc
+OWN_BENCHES := tia_op vth_sweep ldo_op ldo_step cmp_delay injector_dc
 
 .PHONY: all rtl deps tools unit signoff pending test op clean
 

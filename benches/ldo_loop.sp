@@ -1,4 +1,4 @@
-kregfront LDO loop gains, fast and slow loops at 0.1 mA and 5 mA
+kregfront LDO loop gains, fast and slow loops at 0.1 mA and 5 mA, fast loop at 8 mA
 
 vdd vdd 0 {vdd}
 vvset vset_source 0 0.7
@@ -29,13 +29,22 @@ ihf 0 hvg_gate dc 0 ac 0
 vhs hctl_gate hctl dc 0 ac 0
 ihs 0 hctl_gate dc 0 ac 0
 
+* top of the design range, fast loop only
+xmcore vdd vset mreg 0 mctl mx mvg ldo_core
+xmfollower mx mctl mreg ldo_follower
+xmpass mreg mvg_gate vdd ldo_pass
+im mreg 0 8m
+vmf mvg_gate mvg dc 0 ac 0
+imf 0 mvg_gate dc 0 ac 0
+
 .control
-save reference lreg hreg lvg lvg_gate lctl lctl_gate hvg hvg_gate hctl hctl_gate i(vlf) i(vls) i(vhf) i(vhs)
+save reference lreg hreg mreg lvg lvg_gate lctl lctl_gate hvg hvg_gate hctl hctl_gate mvg mvg_gate
++ i(vlf) i(vls) i(vhf) i(vhs) i(vmf)
 set wr_singlescale
 set wr_vecnames
 
 op
-print v(reference) v(hreg) v(lreg)
+print v(reference) v(hreg) v(lreg) v(mreg)
 
 * each loop: voltage run, then current run
 alter @vlf[acmag] = 1
@@ -65,6 +74,20 @@ let va = {$voltage_run}.va
 let vb = {$voltage_run}.vb
 wrdata ldo_fast_heavy.txt va vb ia
 alter @ihf[acmag] = 0
+
+alter @vmf[acmag] = 1
+ac dec 20 100 1g
+let va = v(mvg)
+let vb = v(mvg_gate)
+set voltage_run = $curplot
+alter @vmf[acmag] = 0
+alter @imf[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vmf)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_fast_8ma.txt va vb ia
+alter @imf[acmag] = 0
 
 alter @vls[acmag] = 1
 ac dec 20 100 1g

@@ -16,6 +16,16 @@ xdut vdd vset vreg 0 ldo
 iload vreg 0 {iload}
 xcdec vreg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
+* error amplifier alone
+* A second copy has vreg held at the closed loop's level, so its divider and vset stay quiet
+* and vctl carries only what the amplifier itself passes from vdd. Its own supply keeps it
+* out of the quiescent current.
+vsup_held vdd_held 0 dc {vdd} ac 1
+vhold held 0 1.4
+xrset_held vsrc vset_held 0 sky130_fd_pr__res_high_po w=1 l=30
+xcset_held vset_held 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xheld vdd_held vset_held held 0 ldo
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -64,11 +74,20 @@ echo "m10_margin_heavy_mv = $&m10_margin_heavy_mv"
 echo "ea_gain_db = $&ea_gain_db"
 
 * rejection at 100 kHz, heavy load
+set heavy_run = $curplot
+alter @vhold[dc] = vreg_heavy
+op
+let ea_offset = v(xheld.vctl) - {$heavy_run}.vctl_heavy
+if abs(ea_offset) > 1m
+  echo "Error: the held copy's error amplifier sits away from the regulating one"
+end
 ac lin 1 100k 100k
 let vctl_psr100k_db = -db(v(xdut.vctl))
 let vreg_psr100k_db = -db(v(vreg))
+let ea_psr100k_db = -db(v(xheld.vctl))
 echo "vctl_psr100k_db = $&vctl_psr100k_db"
 echo "vreg_psr100k_db = $&vreg_psr100k_db"
+echo "ea_psr100k_db = $&ea_psr100k_db"
 .endc
 
 .end

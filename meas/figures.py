@@ -1,6 +1,7 @@
 """Figures from the curves that the testbenches write with ngspice's wrdata."""
 
 import math
+from collections import namedtuple
 
 import numpy as np
 
@@ -159,6 +160,96 @@ def startup(time, vreg, target, tolerance=0.02):
     if last == len(time) - 1:
         return float(time[-1]) + 1e-6, overshoot
     return float(time[last + 1]), overshoot
+
+
+# load steps
+
+LoadStep = namedtuple("LoadStep", "rising start duration deviation settle")
+
+
+def level_before(time, signal, at, span):
+    """Mean of a signal over the span that ends at a given time."""
+    window = (time >= at - span) & (time < at)
+    if at - span < time[0] or not np.any(window):
+        raise MeasureError(f"no samples in the {span:g} s before {at:g} s")
+    return float(np.mean(signal[window]))
+
+
+def _edge_times(time, signal, level, rising):
+    """Times where a signal crosses a level upward (rising) or downward."""
+    return rising_edges(time, signal, level) if rising else rising_edges(time, -signal, -level)
+
+
+def load_steps(time, vreg, program, tolerance=2e-3, hold=1e-6):
+    """Deviation and settling of vreg at every edge of a load that steps between two levels.
+
+    The edges are found in the programmed load current. An edge starts where the straight
+    line through its 10% and 90% points leaves the old level. The deviation is taken against
+    the level that vreg holds over the last `hold` before the edge: the dip below it for a
+    rising load and the rise above it for a falling one. vreg has settled once it stays
+    within the tolerance of the level it holds over the last `hold` before the next edge (or
+    the end of the run). If vreg still moves by more than half the tolerance over that span,
+    the settling time is one microsecond longer than the window it had.
+
+    Returns a LoadStep per edge in time order: its start and duration in s, the deviation
+    in V and the settling time in s, counted from the start of the edge.
+    """
+    time = np.asarray(time, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    program = np.asarray(program, dtype=float)
+    if not len(time) == len(vreg) == len(program) or len(time) < 3:
+        raise MeasureError("time, vreg and load differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+
+    grid = np.linspace(time[0], time[-1], 20001)
+    uniform = np.interp(grid, time, program)
+    low, high = np.percentile(uniform, 25), np.percentile(uniform, 75)
+    step = high - low
+    if step <= 0.1 * max(abs(high), abs(low), 1e-12):
+        raise MeasureError(f"the load does not step (levels {low:g} and {high:g})")
+
+    middle = low + step / 2
+    edges = sorted([(at, True) for at in _edge_times(time, program, middle, True)]
+                   + [(at, False) for at in _edge_times(time, program, middle, False)])
+    if not edges:
+        raise MeasureError("the load has no edge")
+
+    steps = []
+    for at, rising in edges:
+        early = _edge_times(time, program, low + 0.1 * step if rising else high - 0.1 * step, rising)
+        late = _edge_times(time, program, low + 0.9 * step if rising else high - 0.9 * step, rising)
+        early, late = early[early <= at], late[late >= at]
+        if len(early) == 0 or len(late) == 0:
+            raise MeasureError(f"the edge at {at:g} s has no 10% or 90% point")
+        ten, ninety = early[-1], late[0]
+        steps.append((rising, ten - (ninety - ten) / 8, (ninety - ten) / 0.8))
+
+    result = []
+    for index, (rising, start, duration) in enumerate(steps):
+        last = index + 1 == len(steps)
+        stop = time[-1] if last else steps[index + 1][1]
+        previous = steps[index - 1][1] + steps[index - 1][2] if index else time[0]
+        if start - hold < previous or stop - hold < start + duration:
+            raise MeasureError(f"the edge at {start:g} s leaves less than {hold:g} s of steady level")
+
+        during = (time >= start) & ((time <= stop) if last else (time < stop))
+        after = during & (time >= stop - hold)
+        level = level_before(time, vreg, start, hold)
+        level_after = float(np.mean(vreg[after]))
+        if rising:
+            deviation = level - float(np.min(vreg[during]))
+        else:
+            deviation = float(np.max(vreg[during])) - level
+
+        if np.ptp(vreg[after]) > tolerance / 2:
+            settle = stop - start + 1e-6
+        else:
+            window = np.nonzero(during)[0]
+            outside = window[np.abs(vreg[window] - level_after) > tolerance]
+            settle = 0.0 if len(outside) == 0 else time[outside[-1] + 1] - start
+        result.append(LoadStep(rising, start, duration, deviation, float(settle)))
+    return result
 
 
 # supply power

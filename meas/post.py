@@ -61,6 +61,7 @@ def ldo_loop():
     result = _margins({
         "light": "ldo_fast_light.txt",
         "heavy": "ldo_fast_heavy.txt",
+        "8ma": "ldo_fast_8ma.txt",
         "slow_light": "ldo_slow_light.txt",
         "slow_heavy": "ldo_slow_heavy.txt",
     })
@@ -74,6 +75,27 @@ def ldo_start():
     target = 2 * float(vset[-1])
     settle, overshoot = figures.startup(time, vreg, target)
     return {"settle_us": settle * 1e6, "overshoot_mv": overshoot * 1e3, "vreg_end_v": float(vreg[-1])}
+
+
+def ldo_step():
+    data = _load("ldo_step.txt")
+    time, vreg, program, load = figures._need(data, "time", "vreg", "program", "load")
+    steps = figures.load_steps(time, vreg, program)
+    if [step.rising for step in steps] != [True, False, True, False]:
+        raise figures.MeasureError(f"expected a rise and a fall at each edge rate, found {len(steps)} edges")
+    if min(steps[0].duration, steps[1].duration) <= max(steps[2].duration, steps[3].duration):
+        raise figures.MeasureError("the first pair of edges is not the slower one")
+
+    result = {}
+    for name, (up, down) in (("100n", steps[0:2]), ("1n", steps[2:4])):
+        result[f"under_{name}_mv"] = up.deviation * 1e3
+        result[f"over_{name}_mv"] = down.deviation * 1e3
+        result[f"settle_rise_{name}_us"] = up.settle * 1e6
+        result[f"settle_fall_{name}_us"] = down.settle * 1e6
+        result[f"settle_{name}_us"] = max(up.settle, down.settle) * 1e6
+    result["load_light_ma"] = figures.level_before(time, load, steps[0].start, 1e-6) * 1e3
+    result["load_heavy_ma"] = figures.level_before(time, load, steps[1].start, 1e-6) * 1e3
+    return result
 
 
 def injector():
@@ -127,7 +149,8 @@ def power():
 
 
 BENCHES = {name: globals()[name] for name in (
-    "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "injector", "prbs", "decision", "power")}
+    "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "ldo_step", "injector", "prbs", "decision",
+    "power")}
 
 
 def main(argv):

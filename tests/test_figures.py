@@ -262,3 +262,75 @@ def test_double_injection_recovers_a_loaded_loop():
 def test_double_injection_without_signal_fails():
     with pytest.raises(MeasureError):
         figures.double_injection([1.0], [0.0], [0.5])
+
+
+# load steps
+
+EDGES = [(2e-6, 100e-9, True), (12e-6, 100e-9, False), (22e-6, 1e-9, True), (32e-6, 1e-9, False)]
+
+
+def step_run(responses, light=1.392, heavy=1.391):
+    """Programmed load and vreg with an exponential recovery of (size, time constant) at each edge."""
+    coarse = np.arange(0, 42e-6 + 1e-12, 5e-9)
+    fine = [np.arange(start - 5e-9, start + duration + 5e-9, 5e-11) for start, duration, _ in EDGES]
+    time = np.unique(np.round(np.concatenate([coarse] + fine), 15))
+    corners_t, corners_i = [0.0], [1e-4]
+    for start, duration, rising in EDGES:
+        corners_t += [start, start + duration]
+        corners_i += [corners_i[-1], 5e-3 if rising else 1e-4]
+    program = np.interp(time, corners_t + [42e-6], corners_i + [1e-4])
+    vreg = np.full_like(time, light)
+    for (start, _, rising), (size, constant) in zip(EDGES, responses):
+        after = time >= start
+        level = heavy if rising else light
+        sign = -1 if rising else 1
+        vreg[after] = level + sign * size * np.exp(-(time[after] - start) / constant)
+    return time, vreg, program
+
+
+RESPONSES = [(0.080, 200e-9), (0.050, 300e-9), (0.150, 100e-9), (0.120, 400e-9)]
+
+
+def test_load_steps_known_answers():
+    steps = figures.load_steps(*step_run(RESPONSES))
+    assert [step.rising for step in steps] == [True, False, True, False]
+    for step, (start, duration, _), (size, constant) in zip(steps, EDGES, RESPONSES):
+        assert step.start == pytest.approx(start, abs=2e-11)
+        assert step.duration == pytest.approx(duration, rel=0.01)
+        # 1 mV of load regulation lies between the level before the edge and the one after
+        assert step.deviation == pytest.approx(size + 0.001, abs=1e-6)
+        assert step.settle == pytest.approx(constant * math.log(size / 0.002), abs=6e-9)
+
+
+def test_load_steps_sign_of_the_deviation():
+    time, vreg, program = step_run(RESPONSES)
+    mirrored = 2 * 1.3915 - vreg
+    steps = figures.load_steps(time, mirrored, program)
+    assert steps[0].deviation < 0 and steps[1].deviation < 0
+
+
+def test_load_steps_that_never_settle():
+    time, vreg, program = step_run(RESPONSES[:3] + [(0.120, 20e-6)])
+    last = figures.load_steps(time, vreg, program)[-1]
+    assert last.settle == pytest.approx(42e-6 - 32e-6 + 1e-6, abs=1e-9)
+
+
+def test_load_steps_need_a_step_and_steady_levels():
+    time, vreg, program = step_run(RESPONSES)
+    with pytest.raises(MeasureError):
+        figures.load_steps(time, vreg, np.full_like(time, 1e-4))
+    with pytest.raises(MeasureError):
+        figures.load_steps(time[time > 1.5e-6], vreg[time > 1.5e-6], program[time > 1.5e-6])
+    with pytest.raises(MeasureError):
+        figures.load_steps(time, vreg[:-1], program)
+    with pytest.raises(MeasureError):
+        figures.load_steps(time[::-1], vreg, program)
+
+
+def test_level_before():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = np.where(time < 2e-6, 1.0, 2.0)
+    assert figures.level_before(time, signal, 2e-6, 1e-6) == pytest.approx(1.0)
+    assert figures.level_before(time, signal, 3e-6, 0.5e-6) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        figures.level_before(time, signal, 0.5e-6, 1e-6)

@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+from tests.test_figures import RESPONSES, step_run
+
 ROOT = __file__.rsplit("/tests/", 1)[0]
 
 
@@ -20,7 +22,7 @@ def test_unknown_bench_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start",
-                                   "injector", "prbs", "decision", "power"])
+                                   "ldo_step", "injector", "prbs", "decision", "power"])
 def test_missing_curves_fail(bench, tmp_path):
     result = run(bench, tmp_path)
     assert result.returncode == 1
@@ -43,3 +45,87 @@ def test_injector_refuses_a_rising_output(tmp_path):
     (tmp_path / "injector_pd.txt").write_text("i v(out)\n0 0.70\n6e-5 0.60\n")
     (tmp_path / "injector_code.txt").write_text("v v(out)\n0 0.60\n1.8 0.70\n")
     assert run("injector", tmp_path).returncode == 1
+
+
+def values_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def write_step_run(folder, time, vreg, program):
+    load = program * 1.02
+    rows = "\n".join(f"{t:.9e} {v:.9e} {p:.9e} {l:.9e}" for t, v, p, l in zip(time, vreg, program, load))
+    (folder / "ldo_step.txt").write_text("time vreg program load\n" + rows + "\n")
+
+
+def test_ldo_step_prints_each_edge_rate(tmp_path):
+    write_step_run(tmp_path, *step_run(RESPONSES))
+    values = values_of(run("ldo_step", tmp_path))
+    assert values["under_100n_mv"] == pytest.approx(81.0, abs=0.01)
+    assert values["over_100n_mv"] == pytest.approx(51.0, abs=0.01)
+    assert values["under_1n_mv"] == pytest.approx(151.0, abs=0.01)
+    assert values["over_1n_mv"] == pytest.approx(121.0, abs=0.01)
+    assert values["settle_rise_100n_us"] == pytest.approx(0.2 * np.log(40), abs=0.01)
+    assert values["settle_fall_100n_us"] == pytest.approx(0.3 * np.log(25), abs=0.01)
+    assert values["settle_100n_us"] == values["settle_fall_100n_us"]
+    assert values["settle_1n_us"] == values["settle_fall_1n_us"] == pytest.approx(0.4 * np.log(60), abs=0.01)
+    assert values["load_light_ma"] == pytest.approx(0.102, rel=1e-3)
+    assert values["load_heavy_ma"] == pytest.approx(5.1, rel=1e-3)
+
+
+def test_ldo_step_worst_settling_in_both_orders(tmp_path):
+    slow_rise = [(0.080, 600e-9), (0.050, 300e-9), (0.150, 100e-9), (0.120, 400e-9)]
+    write_step_run(tmp_path, *step_run(slow_rise))
+    values = values_of(run("ldo_step", tmp_path))
+    assert values["settle_100n_us"] == values["settle_rise_100n_us"] == pytest.approx(0.6 * np.log(40), abs=0.01)
+
+
+def test_ldo_step_refuses_fast_edges_first(tmp_path):
+    time, vreg, program = step_run(RESPONSES)
+    swapped = np.interp(time, [0, 2e-6, 2.001e-6, 12e-6, 12.001e-6, 22e-6, 22.1e-6, 32e-6, 32.1e-6, 42e-6],
+                        [1e-4, 1e-4, 5e-3, 5e-3, 1e-4, 1e-4, 5e-3, 5e-3, 1e-4, 1e-4])
+    write_step_run(tmp_path, time, vreg, swapped)
+    result = run("ldo_step", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def loop_file(folder, name, gain, pole_hz, second_hz):
+    # ideal break: a voltage driver into a high input impedance returns the loop gain itself
+    freq = np.logspace(2, 9, 141)
+    loop = gain / ((1 + 1j * freq / pole_hz) * (1 + 1j * freq / second_hz))
+    z_out, z_in = 1e-3, 1e9
+    va = -(loop + z_out / z_in)
+    node = 1 / (1 / z_in + (1 + loop) / z_out)
+    ia = node * (1 + loop) / z_out
+    columns = [freq, va.real, va.imag, np.ones_like(freq), np.zeros_like(freq), ia.real, ia.imag]
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
+    (folder / name).write_text("frequency va va vb vb ia ia\n" + rows + "\n")
+
+
+LOOPS = {
+    "ldo_fast_light.txt": ("light", 100, 1e4, 3e7),
+    "ldo_fast_heavy.txt": ("heavy", 1000, 1e3, 2e7),
+    "ldo_fast_8ma.txt": ("8ma", 300, 1e4, 2e6),
+}
+
+
+@pytest.mark.parametrize("slow_order", [(2e6, 4e6), (4e6, 2e6)])
+def test_ldo_loop_prints_each_margin_from_its_own_run(tmp_path, slow_order):
+    for name, (_, gain, pole_hz, second_hz) in LOOPS.items():
+        loop_file(tmp_path, name, gain, pole_hz, second_hz)
+    loop_file(tmp_path, "ldo_slow_light.txt", 30, 1e4, slow_order[0])
+    loop_file(tmp_path, "ldo_slow_heavy.txt", 30, 1e4, slow_order[1])
+    values = values_of(run("ldo_loop", tmp_path))
+
+    for name, gain, pole_hz, second_hz in LOOPS.values():
+        assert values[f"t0_{name}"] == pytest.approx(gain / abs((1 + 1j * 100 / pole_hz) * (1 + 1j * 100 / second_hz)), rel=1e-4)
+        unity = values[f"ugf_{name}_mhz"] * 1e6
+        expected = 180 - np.degrees(np.arctan(unity / pole_hz) + np.arctan(unity / second_hz))
+        assert values[f"pm_{name}_deg"] == pytest.approx(expected, abs=0.5)
+    assert values["pm_8ma_deg"] < 60 < values["pm_light_deg"]
+
+    worse = "light" if slow_order[0] < slow_order[1] else "heavy"
+    unity = values[f"ugf_slow_{worse}_mhz"] * 1e6
+    assert values["pm_slow_deg"] == values[f"pm_slow_{worse}_deg"]
+    assert values["pm_slow_deg"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e4) + np.arctan(unity / 2e6)), abs=0.5)
