@@ -10,8 +10,8 @@ xreference vdd vset reference 0 ldo
 ireference reference 0 5m
 
 * light load, loops opened at the pass gate (fast) and at the M10 gate (slow)
-xlcore vdd vset lreg 0 lctl lx lvg ldo_core
-xlfollower lx lctl_gate lreg ldo_follower
+xlcore vdd vset lreg 0 lctl lf lvg ldo_core
+xlfollower lf lctl_gate lreg ldo_follower
 xlpass lreg lvg_gate vdd ldo_pass
 il lreg 0 0.1m
 vlf lvg_gate lvg dc 0 ac 0
@@ -20,8 +20,8 @@ vls lctl_gate lctl dc 0 ac 0
 ils 0 lctl_gate dc 0 ac 0
 
 * heavy load
-xhcore vdd vset hreg 0 hctl hx hvg ldo_core
-xhfollower hx hctl_gate hreg ldo_follower
+xhcore vdd vset hreg 0 hctl hf hvg ldo_core
+xhfollower hf hctl_gate hreg ldo_follower
 xhpass hreg hvg_gate vdd ldo_pass
 ih hreg 0 5m
 vhf hvg_gate hvg dc 0 ac 0
@@ -30,8 +30,8 @@ vhs hctl_gate hctl dc 0 ac 0
 ihs 0 hctl_gate dc 0 ac 0
 
 * top of the design range, fast loop only
-xmcore vdd vset mreg 0 mctl mx mvg ldo_core
-xmfollower mx mctl mreg ldo_follower
+xmcore vdd vset mreg 0 mctl mf mvg ldo_core
+xmfollower mf mctl mreg ldo_follower
 xmpass mreg mvg_gate vdd ldo_pass
 im mreg 0 8m
 vmf mvg_gate mvg dc 0 ac 0

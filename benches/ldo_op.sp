@@ -31,37 +31,47 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=6
 
-* light load
+* headroom (|VDS| - |Vdsat|) of the fast loop's devices at each load; 6.3 mA is the channel at fast
+
 alterparam iload=0.1m
 reset
 op
 let vg_light = v(xdut.vg)
-let x_light = v(xdut.x)
+let x_light = v(xdut.xcore.x)
 let vctl_light = v(xdut.vctl)
 let vreg_light = v(vreg)
-let i5_margin_light_mv = 1000*(v(xdut.x) - @m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat])
-let m10_margin_light_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let i5_margin_light_mv = 1000*(abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat]))
+let m10_margin_light_mv = 1000*(abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mn1_margin_light_mv = 1000*(abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mn2_margin_light_mv = 1000*(abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mp1_margin_light_mv = 1000*(abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mp2_margin_light_mv = 1000*(abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let iq_light_ua = 1e6*(-i(vsup)) - 100
-let iclamp_light_ua = 1e6*@m.xdut.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
 echo "vg_light = $&vg_light"
 echo "x_light = $&x_light"
 echo "vctl_light = $&vctl_light"
 echo "vreg_light = $&vreg_light"
 echo "i5_margin_light_mv = $&i5_margin_light_mv"
 echo "m10_margin_light_mv = $&m10_margin_light_mv"
+echo "mn1_margin_light_mv = $&mn1_margin_light_mv"
+echo "mn2_margin_light_mv = $&mn2_margin_light_mv"
+echo "mp1_margin_light_mv = $&mp1_margin_light_mv"
+echo "mp2_margin_light_mv = $&mp2_margin_light_mv"
 echo "iq_light_ua = $&iq_light_ua"
-echo "iclamp_light_ua = $&iclamp_light_ua"
 
-* heavy load
 alterparam iload=5m
 reset
 op
 let vg_heavy = v(xdut.vg)
-let x_heavy = v(xdut.x)
+let x_heavy = v(xdut.xcore.x)
 let vctl_heavy = v(xdut.vctl)
 let vreg_heavy = v(vreg)
-let i5_margin_heavy_mv = 1000*(v(xdut.x) - @m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat])
-let m10_margin_heavy_mv = 1000*(v(vreg) - v(xdut.x) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let i5_margin_heavy_mv = 1000*(abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat]))
+let m10_margin_heavy_mv = 1000*(abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mn1_margin_heavy_mv = 1000*(abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mn2_margin_heavy_mv = 1000*(abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mp1_margin_heavy_mv = 1000*(abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mp2_margin_heavy_mv = 1000*(abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let gm_ea = @m.xdut.xcore.xe2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gds_ea = @m.xdut.xcore.xe2.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xe4.msky130_fd_pr__pfet_01v8[gds]
 let ea_gain_db = 20*log10(gm_ea/gds_ea)
@@ -71,10 +81,65 @@ echo "vctl_heavy = $&vctl_heavy"
 echo "vreg_heavy = $&vreg_heavy"
 echo "i5_margin_heavy_mv = $&i5_margin_heavy_mv"
 echo "m10_margin_heavy_mv = $&m10_margin_heavy_mv"
+echo "mn1_margin_heavy_mv = $&mn1_margin_heavy_mv"
+echo "mn2_margin_heavy_mv = $&mn2_margin_heavy_mv"
+echo "mp1_margin_heavy_mv = $&mp1_margin_heavy_mv"
+echo "mp2_margin_heavy_mv = $&mp2_margin_heavy_mv"
 echo "ea_gain_db = $&ea_gain_db"
+set heavy_run = $curplot
+
+alterparam iload=6.3m
+reset
+op
+let vg_channel = v(xdut.vg)
+let x_channel = v(xdut.xcore.x)
+let vctl_channel = v(xdut.vctl)
+let vreg_channel = v(vreg)
+let i5_margin_channel_mv = 1000*(abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat]))
+let m10_margin_channel_mv = 1000*(abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mn1_margin_channel_mv = 1000*(abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mn2_margin_channel_mv = 1000*(abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mp1_margin_channel_mv = 1000*(abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mp2_margin_channel_mv = 1000*(abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "vg_channel = $&vg_channel"
+echo "x_channel = $&x_channel"
+echo "vctl_channel = $&vctl_channel"
+echo "vreg_channel = $&vreg_channel"
+echo "i5_margin_channel_mv = $&i5_margin_channel_mv"
+echo "m10_margin_channel_mv = $&m10_margin_channel_mv"
+echo "mn1_margin_channel_mv = $&mn1_margin_channel_mv"
+echo "mn2_margin_channel_mv = $&mn2_margin_channel_mv"
+echo "mp1_margin_channel_mv = $&mp1_margin_channel_mv"
+echo "mp2_margin_channel_mv = $&mp2_margin_channel_mv"
+
+alterparam iload=8m
+reset
+op
+let vg_8ma = v(xdut.vg)
+let x_8ma = v(xdut.xcore.x)
+let vctl_8ma = v(xdut.vctl)
+let vreg_8ma = v(vreg)
+let i5_margin_8ma_mv = 1000*(abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xi5.msky130_fd_pr__nfet_01v8[vdsat]))
+let m10_margin_8ma_mv = 1000*(abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfollower.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mn1_margin_8ma_mv = 1000*(abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mn2_margin_8ma_mv = 1000*(abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mp1_margin_8ma_mv = 1000*(abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mp2_margin_8ma_mv = 1000*(abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "vg_8ma = $&vg_8ma"
+echo "x_8ma = $&x_8ma"
+echo "vctl_8ma = $&vctl_8ma"
+echo "vreg_8ma = $&vreg_8ma"
+echo "i5_margin_8ma_mv = $&i5_margin_8ma_mv"
+echo "m10_margin_8ma_mv = $&m10_margin_8ma_mv"
+echo "mn1_margin_8ma_mv = $&mn1_margin_8ma_mv"
+echo "mn2_margin_8ma_mv = $&mn2_margin_8ma_mv"
+echo "mp1_margin_8ma_mv = $&mp1_margin_8ma_mv"
+echo "mp2_margin_8ma_mv = $&mp2_margin_8ma_mv"
 
 * rejection at 100 kHz, heavy load
-set heavy_run = $curplot
+setplot $heavy_run
+alterparam iload=5m
+reset
 alter @vhold[dc] = vreg_heavy
 op
 let ea_offset = v(xheld.vctl) - {$heavy_run}.vctl_heavy
