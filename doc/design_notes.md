@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the failures we met while bringing up the first cut of the channel, with the cause of each and what we changed. Every figure here comes from a schematic simulation with junction areas and the estimated wire loads in the channel top. Each names the bench and corner that made it, run with `signoff sim signoff/kregfront.toml BENCH --corner CORNER`. Nothing here is extracted yet.
+These notes keep the failures we met while bringing up the channel, with the cause of each and what we changed. Each figure names the bench and corner that made it, run with `signoff sim signoff/kregfront.toml BENCH --corner CORNER` (with `--at` for a crossing). Figures of the TIA core and buffer after they were drawn come from their extracted netlists and say so. Every other figure comes from a schematic simulation with junction areas and the estimated wire loads in the channel top.
 
 ## TIA core and buffer
 
@@ -46,9 +46,28 @@ The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffe
 
 **Start-up settling at slow.** The first error amplifier settled `vreg` in 10.3 us at slow, over the 10 us limit. A larger tail current and an lvt pair of 2/1 um in moderate inversion, which slews faster into C_M, brought it to 6.45 us at slow (5.0 us at tt, 5.5 us at fast).
 
-**X window at ff and light load.** `ldo_op` at tt shows X at 0.92 V with 0.1 mA and 0.67 V with 5 mA, and I5 and M10 more than 350 mV clear of the edge of saturation. At slow with 5 mA, X is 187 mV and I5 keeps 96 mV over its Vdsat. At fast (ff, 70 C, 1.98 V) with 0.1 mA, X rises to 1.35 V and M10 leaves saturation by 228 mV, although the light-load clamp (C1 and C2 in `ldo`) already draws 381 uA there. At fast with 1.62 V every margin is positive (M10 keeps 197 mV at 0.1 mA). The fast-loop margin at that condition is still 75 degrees, but only because the loop gain has collapsed (`ldo_loop`, fast, T0 of 2.4 against 121 at tt), so that row passes for the wrong reason. This stays open in the pending list.
+**X window at ff and light load.** In the first cut X was M10's drain, and VG - VSG(M7) had to fit between Vdsat(I5) and `vreg` - Vdsat(M10). With the pass device's lvt threshold at 0.58 V at ss and 0 C and 0.24 V at ff and 70 C, VG spans from 0.87 V (slow, 8 mA) to 1.78 V (fast, 0.1 mA), so X needed about 1.3 V of span and could not fit. At fast, 1.98 V, 0.1 mA, M10 left saturation by 228 mV (349 mV at `fast_highrc`) and the fast loop's DC gain fell to 2.4, so `ldo_fast_pm_light` passed only because the loop had no gain. The revision below mirrors M10's current into X, which gives X the whole supply as its window.
 
-**Supply rejection of the LDO alone.** `ldo_op` gives 29 dB at tt and 16 dB at slow from `vdd` to `vreg` at 100 kHz (EA gain 37.5 dB), below the 24 dB that the regulator should reach by itself. The channel's `psr` bench still gives 30.8 dB at slow at the TIA output, because the TIA output follows `vreg` at less than the 0.5 assumed in the plan. We keep the channel figure as the row and the LDO figure as a note.
+**Supply rejection of the regulator alone.** `ldo_op` gave 16 dB from `vdd` to `vreg` at 100 kHz at slow and 9.2 dB at `slow_lowrc`. The error amplifier was not the cause, since with `vreg` held it passes only -22 to -27 dB from `vdd` to `vctl` at every corner (`ldo_op`, `ea_psr100k_db`). M7 sat in triode at slow and 5 mA (M8, a standard-threshold device, needed y at 0.80 V with VG at 0.92 V), so VG followed X by only 0.66 and X had to move 1.7 V for every volt on `vdd`. On top of that the pass device has a gm/gds of only 9.6 at slow. An lvt M8 and a wide lvt M7 in its own well fixed the follower.
+
+**Load steps.** A load step from 0.1 to 5 mA in 100 ns took `vreg` down by 1.31 V at tt (`ldo_step`), to where the bench's NMOS load itself starves, and it took 5 us to settle. X carried 128 pF that only I5's 25 uA pulled down. The revision, reviewed as a plan before it was designed, is:
+
+- M10 no longer drains into X. It drains into an lvt NMOS diode, mirrored to a PMOS diode on `vdd`, and an eighth of that current returns to X against I5. M10 runs at 48 uA and keeps at least 207 mV over its Vdsat, and every mirror device keeps at least 142 mV, at every corner and load from 0.1 to 8 mA (`ldo_op`). The light-load clamp is gone, and the divider now draws 0.2 mA as the minimum load.
+- X carries CF (4 pF) and C_X (5 pF to `vdd`) in place of 128 pF, so 0.45 of a `vreg` step reaches X at once.
+- Two current comparators watch a copy of M10's current. When a droop cuts it below 2/3 of its rest value, MA pulls X down with eight times the excess. When a rise lifts it above 1.5 times, MB and MC pull X and VG up. Both are off at rest, so the small-signal loop does not see them.
+- The output capacitor is 180 pF.
+
+With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV of overshoot, and settles within 2 mV in 0.23 to 1.77 us (`ldo_step`, five corners). That misses the 100 mV and 1 us aims at four corners and stays in the pending list. With 1 ns edges it gives 208 to 230 mV of undershoot and 181 to 232 mV of overshoot, recorded only.
+
+**The reviewed plan's fast loop was unstable.** The review found that the planned 0.6 coupling to X with a 36 pF output capacitor puts the heavy-load crossing near 0.6 gm_pass/(2 pi C_out), above the follower's own resonance near 80 MHz. A scratch run of the plan at tt gave -78 degrees at 5 mA. With 0.45 coupling and 180 pF the 8 mA crossing sits at 22 to 30 MHz. A 1:2 mirror gave 26 degrees at light load because gm_eff/CF sat above the crossing, so the mirror is 1:8. Rz is about 200 Ohm, above 1/gm of the pass device; the first cut's rule that Rz exceed 1/gm10 no longer applies, since M10 no longer drains into X.
+
+**Linear pull alone was too slow, and the first comparators oscillated.** With the coupling low enough for the 8 mA margin, the linear loop alone gave 1.13 V of undershoot at tt. Comparators that drove X through a voltage node went into a relaxation oscillation of about 250 mV. Rectified currents mirrored at a finite ratio, with thresholds at 2/3 and 1.5 times the rest current, are stable. Stronger comparator gains (12/4/4) met the 100 mV aim at every corner but fell into a limit cycle at 5 mA at `fast_highrc` after 1 ns edges, so the gains are 8/3/3.
+
+**Junction areas moved the follower's resonance.** With placeholder junction areas the 8 mA margin looked fine. With M7's real areas (240 um wide) it fell to -8 degrees at tt (`ldo_loop`). C_X went from 3.3 to 5 pF.
+
+**Start-up overshoot after the revision.** The first revised circuit overshot by 135 to 153 mV at tt (`ldo_start`). The small X, I5 and MA held X low during the supply ramp, and with y floating the lvt M8 held VG low before `hold` was asserted. A 50 kOhm resistor from y to `vss` keeps M8 off while the bias comes up, and X is held at `vdd` and the droop drive off during `hold`. Overshoot is now 0 mV at every corner and settling takes 3.95 to 6.36 us (5.72 us at `fast_highrc`, where the first cut took 9.0 us because X was pinned at the top of its window). A 26 pF C_M shortened the step's settling tail but slowed start-up at slow to 9.6 us, so C_M stays at 16 pF.
+
+**Figures of the revised regulator.** Fast-loop margins are 54.3 to 63.8 degrees at 0.1 mA (DC gain 417 to 1010), 81.8 to 89.8 at 5 mA and 75.6 to 88.4 at 8 mA, and the slow loop keeps 85 to 86 degrees (`ldo_loop`, five corners). The regulator alone rejects 32.9 to 40.0 dB at 100 kHz (`ldo_op`). The light-load margin at fast is 0.7 degrees under the 55 degrees the plan aims at. The regulator draws 427 uA at tt with no load and 524 uA at fast. The stretch row `ripple_10m` fell from 19.3 dB to 11.4 to 13.7 dB, because C_X shrank from 102 pF to 5 pF and X no longer follows `vdd` at 10 MHz. M9 is 86 mV out of saturation at `fast_highrc` with 0.1 mA (VG at 1.81 V); MC lifts VG on a rising step there.
 
 ## Comparator
 
@@ -56,11 +75,19 @@ The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffe
 
 **Bit memory at slow.** The whole-channel PRBS bench at slow (`prbs`, slow) counted 31 errors, although the margins at the sampling instants were 75 mV for a one and 38 mV for a zero. A zero that followed a one was read as a one. At every reset the latch's input pair kicked the preamp outputs by up to 350 mV, and at ss the 40 uA preamp needed more than a nanosecond to recover, so it still held the previous bit at the next edge. Twice the preamp current and load width cleared it: 0 errors at slow, also with the logic's outputs 1 ns late. A smaller latch pair also cleared it, but slowed the decision to 785 ps.
 
-**Decision time at slow.** `cmp_delay` gives 620 ps from clock to `dout` at slow with +-10 mV and a common mode of 0.50 or 0.75 V (434 ps at tt), against the 0.5 ns that the plan asks for. The PRBS bench passes at slow because `selftest` registers `dout` a full nanosecond after the comparator's clock edge. This stays open in the pending list.
+**Decision time at slow.** `cmp_delay` gave 620 ps from clock to `dout` at slow with +-10 mV and a common mode of 0.50 or 0.75 V, against 0.5 ns. The cross-coupled PMOS are now lvt (6/0.35 um), the tail switch grew from 16 to 24 um with a clock inverter twice as strong, the reset NMOS grew from 0.5 to 1 um so the latch resets in about 0.35 ns at ss, and the NAND SR latch became a latch that pulls each side down straight from the opposite output, with a weak keeper. `cmp_delay` now gives 480 ps at slow, 484 ps at `slow_lowrc`, 467 ps at ss, 70 C and 307 ps at tt. The capture edge comes 1 ns after the `clk_cmp` edge, and the kit's dfrtp_1 needs 0.31 to 0.40 ns of setup at ss, so the slack at ss, 70 C, 1.62 V is 133 to 228 ps (it was -20 to 75 ps at 0 C before). The comparator draws 140 uA at tt.
+
+**A wider latch pair brought back the bit memory.** A 28 um latch pair with a 32 um tail decided in 423 ps at slow, but `prbs` at slow counted 5 errors, zeros after runs of ones read as ones. The wider pair loaded the preamp outputs, and the slow reset through the 0.5 um NMOS kicked them down by up to 450 mV. The pair stays at 12 um and the speed came from the changes above.
 
 ## Injector
 
 **Narrow-width error.** Narrow unit sinks and cascodes made the injector's current depart from the reference by the kit's narrow-width effect. Every sink and cascode now uses 2 um fingers, and the error against the photodiode path is 0.06 dB at every corner (`injector`).
+
+**Switching glitch.** The off side of each main steering pair dumped into `vdd`, so the pair's common node swung by about 0.7 V at every bit and emptied its charge into the TIA input at each rising bit. `out` moved the wrong way by 78 mV at fast (own bench `glitch`, which steps code 12 after a long idle with the comparator clock stopped). The off current now goes to a node `dump` that is held at the level of `in` by a 10 uA OTA and a native follower (nfet_03v3_nvt, whose low threshold keeps its gate inside the OTA's range at ss and 0 C), with a 20 uA sink that keeps the follower on when every bit is steered to `in`. The steering switches are also narrower (1 um for bit 3), because their own channel charge left a 9.5 mV spike at each falling bit. The glitch is now 1.0 to 4.8 mV, which at slow is the level that a photodiode step of the same size gives. The half-weight copy still dumps into `vdd`, since `code` is static. Input capacitance with every bit off is 7 to 9 fF (`injector_dc`).
+
+**First level loop too slow.** With a 5 uA OTA and 0.2 pF on the follower's gate, `dump` jumped by about 50 mV at each bit and took over 10 ns to return. With 10 uA and 50 fF it returns within 13 mV of `in` 4 ns after a bit at `slow_lowrc`, and its step response overshoots by less than 0.7% (`injector_dc`).
+
+**Note on running the decks by hand.** `signoff` runs ngspice in its HSPICE compatibility mode. A deck run directly gave 597 ps where `signoff` gave 620 ps, until `set ngbehavior=hsa` went into `.spiceinit`.
 
 ## Self-test logic in the benches
 
