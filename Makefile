@@ -1,6 +1,7 @@
 # kregfront: build, main bench and CI check
 
 PYTHON ?= python3
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OWN_BENCHES := tia_op vth_sweep ldo_op ldo_step cmp_delay injector_dc glitch
 
@@ -72,7 +73,7 @@ crossings: deps tools rtl layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; options=$$(echo $${crossing#*:} | tr ',' ' ' | sed 's/--at=/--at /g; s/--corner=/--corner /'); \
-	  command="signoff sim signoff/kregfront.toml $(CROSSING_BENCHES) $$options -j 4 --out build/crossings/$$name"; \
+	  command="signoff sim signoff/kregfront.toml $(CROSSING_BENCHES) $$options -j $(JOBS) --out build/crossings/$$name"; \
 	  echo "$$command" > build/crossings/$$name.command; echo "$$command"; \
 	  $$command > build/crossings/$$name.log 2>&1; done
 	@{ echo "# Crossings"; echo; \
@@ -81,7 +82,7 @@ crossings: deps tools rtl layout
 
 # The decision bench at 200 mismatch samples, outside CI; the summary goes into the design notes.
 mismatch: deps tools rtl layout
-	signoff sim signoff/kregfront.toml decision --corner tt --samples 200 -j 6 --out build/mismatch | tail -3
+	signoff sim signoff/kregfront.toml decision --corner tt --samples 200 -j $(JOBS) --out build/mismatch | tail -3
 	$(PYTHON) -m meas.records mismatch build/mismatch
 
 clean:
