@@ -3,9 +3,13 @@ Design review of the plan
 
 The plan of the channel was reviewed against the product specification before any circuit was drawn.
 Every case below was worked by hand from the kit's thresholds, mismatch coefficients and resistor corners,
-and the plan was changed for each. A later pass added case S1 on the start-up rows. The last column says
-where each case stands in this revision. Its figures are schematic results, from
-``signoff run signoff/kregfront.toml`` or from the own benches named in the design notes.
+and the plan was changed for each. A later pass added case S1 on the start-up rows. The first cut was then
+read and run at the crossings of the specification's ranges, which gave cases V1 to V11. The regulator's
+revision for V1 changed its architecture, so the revised plan was reviewed again by reading, before it was
+designed, by a reviewer with no part in it, which gave cases W1 to W5. The last column says where each case
+stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
+(tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the TIA core and buffer extracted, or from the own
+benches named in the design notes, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +30,7 @@ where each case stands in this revision. Its figures are schematic results, from
        on every corner.
      - Row ``tia_pm`` (bench ``tia_loop``, main and replica, with the loop gain printed) at every corner, and
        once at ff, 70 C, 1.62 V.
-     - Met on the schematic. ``tia_pm`` worst 54.3 degrees at slow, 101.8 at fast with 1.62 V; T0 2.5 to 3.9.
+     - Met. ``tia_pm`` worst 59.9 degrees at ``slow_lowrc`` on the extracted core, loop gain 2.2 to 3.1.
    * - R2
      - At ss and 0 C the nfet_01v8_lvt and pfet_01v8 thresholds add up to more than the 1.40 V rail, so the
        inverters idle near threshold, the stage poles fall to 0.5 to 0.7 GHz and the loop keeps 5 to 10 degrees.
@@ -34,7 +38,7 @@ where each case stands in this revision. Its figures are schematic results, from
      - TIA sized at ss, 1.62 V, 0 C first, NMOS length from a threshold sweep, PMOS wells forward-biased
        about 0.3 V from a divider of ``vreg``, current at ff, 70 C checked against the regulator's range.
      - Own bench ``tia_op`` at slow, rows ``bandwidth`` and ``tia_pm`` at slow.
-     - Met on the schematic. ``tia_op`` at slow: NMOS 18 mV and PMOS 23 mV over threshold, fT 6.0 and 2.8 GHz; bandwidth 600 MHz at slow.
+     - Met. ``tia_op`` at slow: NMOS 18 mV and PMOS 23 mV over threshold; bandwidth 469 MHz at slow, extracted.
    * - R3
      - The pass gate and the FVF node X leave their window (about 0.15 to 1.25 V) at 5 mA on the slow corner
        and at 0.1 mA on the fast corner, so I5 or M10 drops out of saturation and the fast loop loses its gain.
@@ -43,7 +47,7 @@ where each case stands in this revision. Its figures are schematic results, from
        M7 in weak inversion, the pass device at moderate overdrive, a light-load clamp where needed.
      - Own bench ``ldo_op`` at the three conditions, rows ``ldo_fast_pm_light``, ``ldo_fast_pm_heavy``,
        ``ripple_100k``.
-     - Open. At fast, 1.98 V, 0.1 mA M10 is 228 mV out of saturation and the fast loop's T0 is 2.4, although the clamp draws 381 uA. Other conditions hold. Listed as pending.
+     - Met after the regulator's revision (V3). Every device of the fast loop keeps at least 142 mV over its Vdsat from 0.1 to 8 mA at the five corners (``ldo_op``), and the fast loop's gain at 0.1 mA is 417 or more.
    * - R4
      - With ``vset`` present from the start, the error amplifier winds ``vctl`` up during the 1 us ramp and
        ``vreg`` overshoots by about 175 mV at fast and 70 C.
@@ -58,7 +62,7 @@ where each case stands in this revision. Its figures are schematic results, from
      - serious
      - PMOS-input StrongARM (pfet_01v8_lvt pair) on ``vdd``, decision and SR latch within 0.5 ns at slow.
      - Own bench ``cmp_delay`` at ss, 1.62 V, 0 C, common mode 0.50 to 0.75 V, +-10 mV; row ``prbs`` at slow.
-     - Open. 620 ps at slow against 0.5 ns. ``prbs`` passes at slow. Listed as pending.
+     - Met. ``cmp_delay`` gives 480 ps at slow and 484 ps at ``slow_lowrc``; ``prbs`` counts 0 errors at every corner.
    * - R6
      - A 4 um^2 NMOS pair and a quarter-scale first inverter use up a 7 mV sigma budget against a 30 mV
        half-swing before the buffers and the current copy are counted.
@@ -66,7 +70,7 @@ where each case stands in this revision. Its figures are schematic results, from
      - Transimpedance raised to 63.5 dBOhm so the half-swing is 37 mV or more, comparator pair of 10 um^2
        or more, 5.6 mV sigma budgeted in total.
      - Row ``decision_mismatch`` (20 samples, margin of each printed), a 200-sample make target.
-     - Met on the schematic for 20 samples, worst margin 34.8 mV. The 200-sample target is pending.
+     - Met for 20 samples (``decision_mismatch``, 0 errors). The 200-sample run is recorded in the design notes.
    * - R7
      - A sent 1 lowers ``out``. With ``out`` on ``inp`` the self-test reads every 1 as 0 and counts 127 errors.
      - moderate
@@ -79,7 +83,7 @@ where each case stands in this revision. Its figures are schematic results, from
      - moderate
      - ``clk_cmp`` 3.0 ns behind the logic clock, ISI budgeted at 3 mV.
      - Bench ``prbs`` at slow prints the worst 1 and the worst 0 against the replica at the sampling instant.
-     - Met on the schematic. Worst one 75 mV and worst zero 39 mV at slow.
+     - Met. ``prbs`` gives worst one and worst zero of 52/50 mV at slow and 41/34 mV at ``slow_lowrc``, extracted.
    * - R9
      - A 610 ns run ends before the 127th bit is counted, and a stuck or unknown ``dout`` can read as no error.
      - moderate
@@ -93,14 +97,14 @@ where each case stands in this revision. Its figures are schematic results, from
      - moderate
      - A10 (1 + T_slow) of 30 dB or more at 100 kHz on the slow corner, error-amplifier gain of 36 dB or more.
      - Row ``ripple_100k`` at every corner; the ``.ac`` from ``vdd`` to ``vctl`` in ``ldo_op``.
-     - Met on the schematic, 30.8 dB at slow and error-amplifier gain 37.5 dB. The regulator alone gives 16 dB at slow, listed as pending.
+     - Met. ``ripple_100k`` is 38.2 dB or more at every corner, and the regulator alone gives 32.9 dB or more at 100 kHz (``ldo_op``).
    * - R11
      - Arithmetic slips: the ``iref`` source loses 0.6% (0.8% cold), 1 dB low is -10.9%, ``vreg`` may carry
        6 nV/sqrt(Hz), and the PRBS run was 2 ns short.
      - moderate
      - Corrected in the plan. R_F is p+ poly (-8.7% at the low corner, +2.2% at 70 C).
      - Rows ``injector_error``, ``injector_error_mismatch``, ``noise``, ``transimpedance`` at fast.
-     - Met on the schematic. Injector 0.063 dB, mismatch 0.395 dB, noise 6.85 pA/rtHz, transimpedance 62.9 dBOhm at fast.
+     - Met. Injector 0.065 dB, mismatch 0.276 dB, noise 5.95 pA/rtHz, transimpedance 62.04 dBOhm at fast, extracted.
    * - S1
      - Both start-up rows judged ``vreg`` against its own final value. A regulator whose bias stays in its
        zero-current state, or whose ``vctl`` is never released, rests at 0 V or at M10's VSG (about 0.6 V),
@@ -111,3 +115,99 @@ where each case stands in this revision. Its figures are schematic results, from
      - Bench ``ldo_start`` (rows ``ldo_start_settle``, ``ldo_start_overshoot``); the known-answer test of a
        start-up that rests at 0.6 V in ``tests/test_figures.py``.
      - Fixed. Both figures are taken against 2 x ``vset``.
+   * - V1
+     - ``ldo`` alone at tt, load stepping from 0.1 to 5 mA in 100 ns: ``vreg`` fell by 1.31 V and took 5 us to settle, because X carried 128 pF that only I5's 25 uA pulled down.
+     - serious
+     - Mirrored FVF: M10's current returns to X through a 1:8 mirror, X carries 9 pF, two current comparators on a copy of M10's current pull X (and VG) with the droop or the rise, output capacitor 180 pF. Reviewed as a plan (W1 to W5) before it was designed.
+     - Own bench ``ldo_step``, 100 ns and 1 ns edges, five corners.
+     - Improved, aim missed. 89 to 113 mV of undershoot and 92 to 117 mV of overshoot, settling in 0.23 to 1.77 us, against 100 mV and 1 us. Listed as pending. 1 ns edges: 208 to 232 mV, recorded.
+   * - V2
+     - The regulator alone rejected 16 dB at 100 kHz at slow (9.2 dB at ``slow_lowrc``), and ``ripple_100k`` was 29.2 dB at ff, 70 C, 1.62 V with high R and C.
+     - serious
+     - The error amplifier was not the cause (its own transfer is -22 to -27 dB). M7 sat in triode and VG followed X by 0.66; M8 is now lvt and M7 a wide lvt device in its own well on VG.
+     - Row ``ripple_100k`` at five corners; ``ldo_op`` prints the error amplifier's ``vdd``-to-``vctl`` figure beside the regulator's.
+     - Met. Regulator alone 32.9 dB or more, ``ripple_100k`` 38.2 dB or more. The stretch row ``ripple_10m`` fell to 11.3 dB and stays listed.
+   * - V3
+     - At ff, 1.98 V, 70 C, 0.1 mA, M10 was 228 to 349 mV out of saturation and the fast loop's DC gain was 2.3, so ``ldo_fast_pm_light`` passed only because the loop had no gain.
+     - serious
+     - The mirrored FVF gives X the whole supply as its window and keeps M10 far from its edge. The light-load clamp is removed.
+     - ``ldo_loop`` prints the DC loop gain beside each margin; project row ``ldo_fast_gain_light`` (10 or more).
+     - Met. Fast loop's gain at 0.1 mA is 417 to 1010 at the five corners.
+   * - V4
+     - At ss, 1.62 V, 0 C with low R and C the TIA loop kept 43.2 degrees with 5.1 dB of peaking, and the worst zero at the comparator fell to 25 mV.
+     - serious
+     - C_F alone traded margin for bandwidth on the extracted core. Stage 2's load is a third wider, which lowers the loop gain at ss from 4.0 to 3.0, and C_F is 160 fF.
+     - Corner ``slow_lowrc``; rows ``tia_pm``, ``prbs``.
+     - Met. 59.9 degrees at ``slow_lowrc`` on the extracted core, 276 MHz at ``fast_highrc``, 62.04 dBOhm at fast.
+   * - V5
+     - The channel draws 5.9 mA from ``vreg`` at fast (6.3 mA after the replica fix), over the 5 mA of the margin row.
+     - moderate
+     - The fast loop's margin is printed at 8 mA too.
+     - ``ldo_loop``, five corners.
+     - Met. 75.6 degrees or more at 8 mA.
+   * - V6
+     - The replica sat 10 to 18 mV toward the idle level, so at slow the worst one kept 75 mV and the worst zero 38 mV.
+     - moderate
+     - The replica's third stage carries R_F's current, half of the core's, at a quarter of the core's widths, so it was starved at ss. It is now at half scale, with the core's R_F.
+     - ``prbs`` worst one and worst zero at five corners.
+     - Met. The smaller is 0.81 of the larger or more at every corner (41/34 mV at ``slow_lowrc``).
+   * - V7
+     - The injector's off side dumped into ``vdd``, and ``out`` moved the wrong way by up to 110 mV at each rising bit at fast.
+     - moderate
+     - Off current into a node ``dump`` held at the level of ``in`` by a small OTA and a native follower; narrower steering switches.
+     - Own bench ``glitch``; ``prbs`` prints the glitch at five corners.
+     - Met. 1.0 to 4.8 mV in ``glitch``, the level a photodiode step of the same size gives.
+   * - V8
+     - The comparator decided in 620 ps at slow against 0.5 ns.
+     - moderate
+     - lvt latch PMOS, stronger tail and reset, a faster output latch.
+     - ``cmp_delay``; slack to the capture edge at ss, 70 C, 1.62 V.
+     - Met. 480 ps at slow, 484 ps at ``slow_lowrc``, slack 133 to 228 ps at ss, 70 C, 1.62 V.
+   * - V9
+     - Start-up at ff, 1.98 V, 70 C with high R and C settled in 9.0 us against 10 us.
+     - moderate
+     - X was pinned at the top of its window. The revised regulator releases it.
+     - Corner ``fast_highrc``; row ``ldo_start_settle``.
+     - Met. 5.72 us at ``fast_highrc``, 6.36 us worst at slow.
+   * - V10
+     - Once ``tia_core`` is extracted, the subcircuits between which ``tia_loop`` opened the loop no longer exist.
+     - serious
+     - A fifth port ``fb`` on the core (and the replica), tied to ``out`` at the channel top.
+     - Row ``tia_pm`` on the extracted core.
+     - Met.
+   * - V11
+     - The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um; R_F was 2 um and the dividers 1 um wide.
+     - moderate
+     - R_F at 2.85 um, dividers at 1.41 um, drawn in equal segments.
+     - LVS of the drawn core and buffer; ``transimpedance`` at fast.
+     - Met. Both configurations pass DRC and LVS; 62.04 dBOhm at fast.
+   * - W1
+     - The revised plan's Rz of 2.7 kOhm with 0.6 of a ``vreg`` step coupled to X puts the heavy-load crossing near 0.6 gm_pass/(2 pi C_out), above the Rz pole; the fast loop is unstable at 5 and 8 mA and keeps 17 to 23 degrees at 0.1 mA.
+     - serious
+     - Rz about 200 Ohm; 0.45 coupling and a 180 pF output capacitor put the 8 mA crossing at 22 to 30 MHz, under the follower's resonance.
+     - ``ldo_loop`` at 0.1, 5 and 8 mA, five corners; ``ldo_step`` with 1 ns edges.
+     - Met. 54.3 degrees or more at 0.1 mA, 81.8 at 5 mA, 75.6 at 8 mA. The 1 ns step at 8 mA was not run.
+   * - W2
+     - M7's VSG at ff, 70 C is 0.15 V, so X reaches 1.64 V at 0.1 mA and 1.98 V, and a mirror at 0.4 V of overdrive puts MP2 in triode.
+     - serious
+     - MP2 is a long, wide pfet_01v8_lvt with a small Vdsat.
+     - ``ldo_op`` at ``fast_highrc`` and with ``--at vdd=1.62``.
+     - Met. MP2 keeps 142 mV, and 181 mV at 1.62 V.
+   * - W3
+     - The plan did not name MP1's device. As a pfet_01v8 at 0.4 V of overdrive its VSG is 1.46 V at ss, 0 C, and MN2 falls into triode.
+     - serious
+     - MP1 and MP2 are pfet_01v8_lvt; VSG(MP1) is about 0.72 V at ss, 0 C.
+     - ``ldo_op`` at slow and ``slow_lowrc``.
+     - Met. MN2 keeps 537 mV or more.
+   * - W4
+     - The mirrored path's in-band noise is about 21 nV/rtHz, not 12, and raising the mirrors' overdrive to cut it conflicts with the X window.
+     - moderate
+     - A 1:8 mirror cuts the mirror's noise current at X.
+     - Row ``noise`` at slow, 70 C.
+     - Met. 5.95 pA/rtHz, extracted core. The ``vreg`` noise by itself was not measured.
+   * - W5
+     - At slow and ``slow_lowrc`` with 8 mA, I5's margin depends on M7's bulk, which the plan left open (60 mV with the bulk on ``vdd``).
+     - moderate
+     - M7 sits in its own n-well tied to VG.
+     - ``ldo_op`` at ``slow_lowrc``, 8 mA.
+     - Met. I5 keeps 204 mV. No mismatch run of it was made.
