@@ -73,7 +73,7 @@ crossings: deps tools rtl layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; options=$$(echo $${crossing#*:} | tr ',' ' ' | sed 's/--at=/--at /g; s/--corner=/--corner /'); \
-	  command="signoff sim signoff/kregfront.toml $(CROSSING_BENCHES) $$options -j $(JOBS) --out build/crossings/$$name"; \
+	  command="signoff sim signoff/kregfront.toml $(CROSSING_BENCHES) $$options --samples 0 -j $(JOBS) --out build/crossings/$$name"; \
 	  echo "$$command" > build/crossings/$$name.command; echo "$$command"; \
 	  $$command > build/crossings/$$name.log 2>&1; done
 	@{ echo "# Crossings"; echo; \

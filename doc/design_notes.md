@@ -20,7 +20,7 @@ These notes keep the failures we met while bringing up the channel, with the cau
 
 **Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
 
-**Current at fast.** `tia_op` at fast gives 3.20 mA in the core, 1.55 mA in the buffer and 1.19 mA in the two replicas, so the regulator carries 5.9 mA there. That is inside the 0.1 to 8 mA the LDO is designed for, but over the 5 mA of the phase-margin row, where the fast corner has its least margin (50 degrees). The whole-channel PRBS bench at fast runs with this load and passes.
+**Current at fast.** `tia_op` at fast gives 3.40 mA in the core, 1.60 mA in the buffer and 1.55 mA in the two replicas (core and buffer extracted), so the regulator carries 6.6 mA there. That is inside the 0.1 to 8 mA the regulator is designed for but over the 5 mA of its phase-margin row, so `ldo_loop` also prints the fast loop's margin at 8 mA (75.6 degrees or more at the five corners).
 
 ## Layout of the TIA core and buffer
 
@@ -88,6 +88,10 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 **First level loop too slow.** With a 5 uA OTA and 0.2 pF on the follower's gate, `dump` jumped by about 50 mV at each bit and took over 10 ns to return. With 10 uA and 50 fF it returns within 13 mV of `in` 4 ns after a bit at `slow_lowrc`, and its step response overshoots by less than 0.7% (`injector_dc`).
 
 **Note on running the decks by hand.** `signoff` runs ngspice in its HSPICE compatibility mode. A deck run directly gave 597 ps where `signoff` gave 620 ps, until `set ngbehavior=hsa` went into `.spiceinit`.
+
+## Mismatch
+
+`make mismatch` runs `decision` at tt with 200 mismatch samples (schematic, with the TIA core and buffer extracted). No sample made a wrong decision. The worst margin at a sampling instant was 23.4 mV, and the margin's mean was 43.5 mV with a sigma of 5.93 mV, so the mean sits 7.3 sigma from the threshold, against the 6 sigma that the decision budget asks for. The sigma is a little over the 5.6 mV of the budget.
 
 ## Self-test logic in the benches
 
