@@ -1,6 +1,6 @@
 # kregfront
 
-kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130. A photodiode current enters a three-stage inverter TIA, and an inverter buffer drives the 100 fF input of the post-amplifier. Both run from a 1.40 V rail `vreg` that the channel makes itself with a flipped-voltage-follower LDO, so the ripple of the shared 1.8 V rail never moves the inverters' operating point. The LDO's fast loop drives the pass gate through a super-source follower and is compensated by Rz-CF with a left-half-plane zero. For production test, a 4-bit current injector stands in for light, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer. The SystemVerilog block `selftest` sends PRBS-7 through the injector and counts the comparator's errors.
+kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130. A photodiode current enters a three-stage inverter TIA, and an inverter buffer drives the 100 fF input of the post-amplifier. Both run from a 1.40 V rail `vreg` that the channel makes itself with a flipped-voltage-follower LDO, so the ripple of the shared 1.8 V rail never moves the inverters' operating point. The LDO's fast loop drives the pass gate through a super-source follower and is compensated by Rz-CF with a left-half-plane zero. For production test, a 4-bit current injector stands in for light, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer, fed a half-weight copy of the test current. The SystemVerilog block `selftest` sends PRBS-7 through the injector and counts the comparator's errors.
 
 ```
  vdd 1.62 to 1.98 V ─┬───────────────────────────────────────────────────┐
@@ -17,51 +17,64 @@ kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130.
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, adds the 0.5 pF MIM on the replica output and carries the estimated wire loads.
+Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, ties the TIA's `fb` to its output, adds the 0.5 pF MIM on the replica output and carries the estimated loads of the wires between blocks. The TIA core and the buffer are also drawn in Magic (`layout/`), and every row that names them runs on their extracted netlists.
 
 | Block | Ports | Supply | Circuit |
 |---|---|---|---|
-| `tia_core` | `in out vreg vss` | vreg | Three nfet_01v8_lvt/pfet_01v8 inverters with diode loads, R_F 1.26 kOhm p+ poly and C_F 100 fF MIM, PMOS wells 0.3 V below `vreg` |
-| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain about 1.8 |
-| `tia_replica` | `in out vreg vss` | vreg | `tia_core` at a quarter of the widths, same R_F and C_F, MIM dummy for the input |
+| `tia_core` | `in out fb vreg vss` | vreg | Three nfet_01v8_lvt/pfet_01v8 inverters with diode loads, R_F 1.25 kOhm p+ poly (2.85 um wide) and C_F 160 fF MIM from `fb` to `in`, PMOS wells 0.3 V below `vreg`. Drawn. |
+| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain about 1.9. Drawn. |
+| `tia_replica` | `in out fb vreg vss` | vreg | `tia_core` at a quarter of the widths with its third stage at half scale, same R_F and C_F, MIM dummy for the input |
 | `buffer_replica` | `in out vreg vss` | vreg | `tia_buffer` at a quarter of the widths |
-| `ldo` | `vdd vset vreg vss` | vdd | Constant-gm bias with start-up, five-transistor EA on `vctl` with C_M and soft start, FVF M10, PMOS super-source follower, pfet_01v8_lvt pass device, Rz-CF, light-load clamp, 2:1 poly divider |
-| `injector` | `iref bit3..bit0 code3..code0 in rin vdd vss` | vdd | Cascoded NMOS sinks of 5 uA per unit steered to `in`, and a half-weight copy steered to `rin` |
-| `comparator` | `clk inp inn dout vdd vss` | vdd | Static pfet_01v8_lvt preamp, PMOS-input StrongARM latch and NAND SR latch |
+| `ldo` | `vdd vset vreg vss` | vdd | Constant-gm bias with start-up, five-transistor EA on `vctl` with C_M and soft start, FVF M10 whose current returns to X through a 1:8 mirror, current comparators that pull X on a load step, PMOS super-source follower, pfet_01v8_lvt pass device, Rz-CF, 2:1 poly divider, 180 pF output MIM |
+| `injector` | `iref bit3..bit0 code3..code0 in rin vdd vss` | vdd | Cascoded NMOS sinks of 5 uA per unit steered to `in` or to a node held at the level of `in`, and a half-weight copy steered to `rin` |
+| `comparator` | `clk inp inn dout vdd vss` | vdd | Static pfet_01v8_lvt preamp, PMOS-input StrongARM latch with lvt cross-coupled devices, and an output latch |
 | `selftest` | `clk rst_n enable code[3:0] dout` in, `bit[3:0] rcode[3:0] errors[7:0] done` out | vdd | PRBS-7 (x^7 + x^6 + 1), one cycle from `bit` to the registered `dout`, 127 compared bits, an unknown `dout` counts as an error |
 
 A sent one sinks 60 uA (code 12) from `in`, so `out` falls below the replica's level and `dout` is 1.
 
+## Layout
+
+| `tia_core`, 80.6 by 50.7 um | `tia_buffer`, 54.7 by 50.6 um |
+|---|---|
+| ![tia_core](doc/tia_core_layout.png) | ![tia_buffer](doc/tia_buffer_layout.png) |
+
+Both are drawn by short Magic scripts that place the kit's own device generators and wire them at fixed coordinates. Every transistor is one multi-finger device with a dummy finger at each end, the stages run left to right in signal order with R_F and C_F beside the input, and all PMOS share one n-well on the biased well node, whose divider and MIM sit inside the block. `signoff run signoff/tia_core.toml` and `signoff/tia_buffer.toml` check DRC and LVS and hold one row on each block alone (the core's transimpedance into the buffer, the buffer's gain into 100 fF). The pictures are generated by `make pictures`.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/kregfront.toml` on the schematics, with junction areas and estimated wire loads, at tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The worst corner is given. No block is drawn yet, so no figure comes from an extracted layout, although the specification asks for the extracted TIA core and buffer in four rows.
+Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The worst corner is given. The run took 11.6 minutes on 8 cores.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Transimpedance | at least 60 dBOhm | 62.91 dBOhm | fast | schematic | met, extraction pending |
-| -3 dB bandwidth | at least 200 MHz | 600.5 MHz | slow | schematic | met, extraction pending |
-| Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | 6.85 pA/rtHz | slow, 70 C | schematic | met, extraction pending |
-| Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | 30.77 dB | slow | schematic | met |
-| Injector against photodiode path | at most 1 dB | 0.063 dB | tt | schematic | met |
-| Injector over mismatch (20 samples) | at most 1 dB | 0.395 dB | tt, sample 18 | schematic | met |
-| PRBS-7 errors at 250 Mb/s, every corner | 0 | 0 | all | schematic | met, extraction pending |
-| PRBS-7 errors at typical | 0 | 0 | tt | schematic | met |
-| Supply power, injector off | at most 12 mW | 4.39 mW | tt | schematic | met |
-| Decision errors over mismatch (20 samples) | 0 | 0 (worst margin 34.8 mV) | tt | schematic | met |
-| LDO fast-loop margin, 0.1 mA | at least 45 deg | 58.5 deg | tt | schematic | met |
-| LDO fast-loop margin, 5 mA | at least 45 deg | 49.6 deg | fast | schematic | met |
-| LDO slow-loop margin | at least 45 deg | 82.1 deg | slow | schematic | met |
-| TIA loop margin, main and replica | at least 45 deg | 54.3 deg | slow | schematic | met |
-| LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.45 us | slow | schematic | met |
+| Transimpedance | at least 60 dBOhm | 62.04 dBOhm | fast | extracted | met |
+| -3 dB bandwidth | at least 200 MHz | 276.4 MHz | fast_highrc | extracted | met |
+| Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | 5.95 pA/rtHz | slow, 70 C | extracted | met |
+| Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | 38.19 dB | fast_highrc | extracted | met |
+| Injector against photodiode path | at most 1 dB | 0.065 dB | tt | extracted | met |
+| Injector over mismatch (20 samples) | at most 1 dB | 0.276 dB | tt, sample 16 | extracted | met |
+| PRBS-7 errors at 250 Mb/s, every corner | 0 | 0 | all | extracted | met |
+| PRBS-7 errors at typical | 0 | 0 | tt | extracted | met |
+| Supply power, injector off | at most 12 mW | 5.34 mW | tt | extracted | met |
+| Decision errors over mismatch (20 samples) | 0 | 0 (worst margin 34.2 mV) | tt | extracted | met |
+| LDO fast-loop margin, 0.1 mA | at least 45 deg | 54.3 deg | fast | schematic | met |
+| LDO fast-loop margin, 5 mA | at least 45 deg | 81.8 deg | fast_highrc | schematic | met |
+| LDO slow-loop margin | at least 45 deg | 85.4 deg | fast | schematic | met |
+| LDO fast-loop gain at 0.1 mA (own row) | at least 10 | 417 | fast | schematic | met |
+| TIA loop margin, main and replica | at least 45 deg | 59.9 deg | slow_lowrc | extracted | met |
+| LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.36 us | slow | schematic | met |
 | LDO start-up overshoot over 2 x vset | at most 70 mV | 0 mV | all | schematic | met |
 | Model against transistors at 100 MHz | at most 1 dB | not measured | | | pending, no model yet |
 | Logic bench failures | 0 | not measured | | | pending |
 | Logic outputs unknown after reset | 0 | not measured | | | pending |
 | Flow setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | not measured | | | pending |
 | Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | not measured | | | pending, no model yet |
-| Ripple rejection at 10 MHz (stretch) | at least 20 dB | 19.27 dB | slow | schematic | missed |
+| Ripple rejection at 10 MHz (stretch) | at least 20 dB | 11.81 dB | fast | extracted | missed |
 
-Everything still open is in `signoff/pending`, which `make test` prints. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's review in `doc/design_review.rst`.
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. Every binding row is met there, and the only figures that miss are the stretch row at 10 MHz and the regulator's own load-step aim. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch).
+
+The regulator's load step is an own bench, `ldo_step`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
+
+Everything still open is in `signoff/pending`, which `make test` prints. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's reviews in `doc/design_review.rst`.
 
 ## Running it
 
@@ -69,20 +82,25 @@ Everything still open is in `signoff/pending`, which `make test` prints. The des
 make          # builds the self-test logic and runs the whole channel's PRBS bench at tt
 make test     # the CI check: unit tests, signoff run on every configuration, the pending list
 make op       # own operating-point and block benches at tt and slow
+make layout   # the drawn TIA core and buffer, into build/layout
+make crossings  # short benches at the crossings of the ranges, writes doc/crossings.md
+make mismatch   # the decision bench at 200 mismatch samples
+make pictures   # the layout pictures in doc/
 ```
 
 Both `make` and `make test` install the Python packages they need (`requirements.txt`) and check for their tools first. `.ci/run` also installs `make` from Debian's packages and then runs `make test`.
 
-The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3 and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay on the pending list, the run ends SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, Magic (for the layout and its extraction), KLayout (for the pictures only), the SKY130 kit under `PDK_ROOT`, Python 3 and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay on the pending list, the run of `signoff/kregfront.toml` ends SIGNOFF OPEN. The drawn blocks' own configurations, `signoff/tia_core.toml` and `signoff/tia_buffer.toml`, end SIGNOFF PASS, and the core's configuration also plants a layout fault (the PMOS well strapped to `vreg`), which its LVS must catch.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the channel top `kregfront.sp` |
+| `layout/` | Magic scripts of the drawn TIA core and buffer, and the picture script |
 | `rtl/` | `selftest.sv` |
 | `benches/` | Plain ngspice testbenches, one per row group, and the shared `fixture.sp` |
-| `meas/` | Figure extraction from the waveforms that the benches write |
-| `tests/` | Unit tests of the figure extraction |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design notes and the review table |
+| `meas/` | Figure extraction from the waveforms that the benches write, and the records of the long make targets |
+| `tests/` | Unit tests of the figure extraction, and the planted faults under `tests/faults/` |
+| `signoff/` | The channel's configuration with the locked limits, the drawn blocks' configurations and the pending list |
+| `doc/` | Design notes, the review table, the crossings record and the layout pictures |
