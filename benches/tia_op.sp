@@ -131,7 +131,7 @@ let cgate = 1e15 * (@m.xtia.xn1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xtia.xp1.
 echo "c_gate_stage1_ff = $&cgate"
 
 * R_F at this corner
-let rf = @r.xtia.xrf.rhead[resistance] + @r.xtia.xrf.rbody[resistance]
+let rf = @r.xtia.xrf.x0.rhead[resistance] + @r.xtia.xrf.x0.rbody[resistance]
 echo "rf_ohm = $&rf"
 
 * stage gains at 1 MHz
@@ -148,7 +148,7 @@ echo "gain_buffer = $&gain"
 * R_F share of the input noise power, 1 to 200 MHz
 noise v(out) isink dec 20 1meg 200meg 1
 setplot noise2
-let share = 100 * (inoise_total_r.xtia.xrf.rbody^2 + inoise_total_r.xtia.xrf.rhead^2) / inoise_total^2
+let share = 100 * (inoise_total_r.xtia.xrf.x0.rbody^2 + inoise_total_r.xtia.xrf.x0.rhead^2) / inoise_total^2
 echo "rf_noise_share_pct = $&share"
 let in_avg = 1e12 * inoise_total / sqrt(200e6 - 1e6)
 echo "in_avg_pa = $&in_avg"

@@ -5,7 +5,7 @@ The plan of the channel was reviewed against the product specification before an
 Every case below was worked by hand from the kit's thresholds, mismatch coefficients and resistor corners,
 and the plan was changed for each. A later pass added case S1 on the start-up rows. The first cut was then
 read and run at the crossings of the specification's ranges, which gave cases V1 to V11. The regulator's
-revision for V1 changed its architecture, so the revised plan was reviewed again by reading, before it was
+revision for V1 changed its architecture, so the revised plan was reviewed again, before it was
 designed, by a reviewer with no part in it, which gave cases W1 to W5. The last column says where each case
 stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
 (tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the TIA core and buffer extracted, or from the own
