@@ -177,7 +177,7 @@ def level_before(time, signal, at, span):
 
 def _edge_times(time, signal, level, rising):
     """Times where a signal crosses a level upward (rising) or downward."""
-    return rising_edges(time, signal, level) if rising else rising_edges(time, -signal, -level)
+    return rising_edges(time, signal, level) if rising else falling_edges(time, signal, level)
 
 
 def load_steps(time, vreg, program, tolerance=2e-3, hold=1e-6):
@@ -322,6 +322,11 @@ def rising_edges(time, signal, threshold):
     return np.array(edges)
 
 
+def falling_edges(time, signal, threshold):
+    """Times where a signal falls through a threshold, interpolated."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
 def sampled_decisions(time, clock, sent, difference, dout, vdd, settle=1e-9, skip=0, lead=50e-12):
     """Decisions read at each rising clock edge of the comparator.
 
@@ -344,11 +349,6 @@ def sampled_decisions(time, clock, sent, difference, dout, vdd, settle=1e-9, ski
     return errors, margin, min(ones), min(zeros), len(edges)
 
 
-def falling_edges(time, signal, threshold):
-    """Times where a signal falls through a threshold, interpolated."""
-    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
-
-
 def wrong_way_excursion(time, bit, out, vdd, direction, window=2e-9, lead=100e-12):
     """Largest move of out against its settling direction after a bit edge (V).
 
@@ -363,8 +363,7 @@ def wrong_way_excursion(time, bit, out, vdd, direction, window=2e-9, lead=100e-1
     out = np.asarray(out, dtype=float)
     if len(time) != len(out) or len(time) != len(bit):
         raise MeasureError("time, bit and out differ in length")
-    find = rising_edges if direction == 1 else falling_edges
-    edges = find(time, bit, vdd / 2)
+    edges = _edge_times(time, np.asarray(bit, dtype=float), vdd / 2, direction == 1)
     edges = edges[(edges - lead >= time[0]) & (edges + window <= time[-1])]
     if len(edges) == 0:
         raise MeasureError("the bit has no edge of that direction inside the run")
