@@ -126,3 +126,41 @@ proc device {cell kind fingers x0 y0 side gate_x drain_x source_x} {
     set span [expr {[ring_x $kind $fingers] - 0.45}]
     via via1 $x0 $ring [expr {2 * $span}] 0 x
 }
+
+# Well divider of equal 1.41 um segments in one guard ring, centred at x y and joined at
+# alternate ends. The first segment drops to the vreg strap, and the last segment and the
+# guard ring (tapped ring_dx right of the centre) go out to the vss line. Returns the y of
+# the top and bottom contact rows.
+proc divider {cell segments length x y ring_dx strap_vreg strap_vss vss_line} {
+    place $cell sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $length nx $segments guard 1 viagb 100] $x $y
+    set pitch 1.89
+    set half [expr {$segments / 2.0 - 0.5}]
+    set contact_top [expr {$y + $length / 2.0 + 0.995}]
+    set contact_bottom [expr {$y - $length / 2.0 - 0.995}]
+    for {set segment 1} {$segment < $segments} {incr segment} {
+        set joint [expr {$x + ($segment - $half - 1) * $pitch}]
+        set row [expr {$segment % 2 ? $contact_top : $contact_bottom}]
+        rect metal1 [expr {$joint - 0.655}] [expr {$row - 1.0}] [expr {$joint + $pitch + 0.655}] [expr {$row + 1.0}]
+    }
+
+    # vreg: first segment down to the strap
+    set first [expr {$x - $half * $pitch}]
+    via via1 $first $contact_bottom 0 0 x
+    via via2 $first $contact_bottom 0 0 x
+    via via3 $first $contact_bottom 0 0 x
+    rect metal3 [expr {$first - 0.3}] [expr {$contact_bottom - 0.3}] [expr {$first + 0.3}] [expr {$contact_bottom + 0.3}]
+    rect metal4 [expr {$first - 0.4}] [lindex $strap_vreg 0] [expr {$first + 0.4}] [expr {$contact_bottom + 0.4}]
+
+    # vss: last segment and the guard ring out to the vss line
+    set last [expr {$x + $half * $pitch}]
+    via via1 $last $contact_bottom 0 0 x
+    rect metal2 $last [expr {$contact_bottom - 0.13}] $vss_line [expr {$contact_bottom + 0.13}]
+    via via2 $vss_line $contact_bottom 0 0 x
+    set ring [expr {$y - $length / 2.0 - 2.645}]
+    via via1 [expr {$x + $ring_dx}] $ring 0 0 x
+    rect metal2 [expr {$x + $ring_dx}] [expr {$ring - 0.13}] $vss_line [expr {$ring + 0.13}]
+    via via2 $vss_line $ring 0 0 x
+    rect metal3 [expr {$vss_line - 0.2}] [lindex $strap_vss 0] [expr {$vss_line + 0.2}] [expr {$contact_bottom + 0.3}]
+    via via3 $vss_line [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
+    return [list $contact_top $contact_bottom]
+}

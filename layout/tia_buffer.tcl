@@ -75,40 +75,14 @@ rect metal4 $left_end [lindex $strap_vreg 0] $right_end [lindex $strap_vreg 1]
 set base [expr {[lindex $strap_vreg 1] + 1.4}]
 set divider_x [expr {$left_end + 0.3 + 27.34}]
 set divider_y [expr {$base + 13.03}]
-place tia_buffer_divider sky130_fd_pr__res_high_po_1p41 {w 1.41 l 20.24 nx 28 guard 1 viagb 100} $divider_x $divider_y
-set contact_top [expr {$divider_y + 11.115}]
-set contact_bottom [expr {$divider_y - 11.115}]
-for {set segment 1} {$segment < 28} {incr segment} {
-    set x [expr {$divider_x + ($segment - 14.5) * 1.89}]
-    set y [expr {$segment % 2 ? $contact_top : $contact_bottom}]
-    rect metal1 [expr {$x - 0.655}] [expr {$y - 1.0}] [expr {$x + 1.89 + 0.655}] [expr {$y + 1.0}]
-}
-
-# vreg: first segment down to the strap
-set x [expr {$divider_x - 13.5 * 1.89}]
-via via1 $x $contact_bottom 0 0 x
-via via2 $x $contact_bottom 0 0 x
-via via3 $x $contact_bottom 0 0 x
-rect metal3 [expr {$x - 0.3}] [expr {$contact_bottom - 0.3}] [expr {$x + 0.3}] [expr {$contact_bottom + 0.3}]
-rect metal4 [expr {$x - 0.4}] [lindex $strap_vreg 0] [expr {$x + 0.4}] [expr {$contact_bottom + 0.4}]
+lassign [divider tia_buffer_divider 28 20.24 $divider_x $divider_y 20.0 $strap_vreg $strap_vss $vss_line] \
+    contact_top contact_bottom
 
 # well node: sixth and seventh segments' junction down into the MIM's bottom plate
 set x [expr {$divider_x - 8.0 * 1.89}]
 via via1 $x $contact_bottom 0 0 x
 via via2 $x $contact_bottom 0 0 x
 rect metal3 [expr {$x - 0.3}] [expr {$mim_y + 6.0}] [expr {$x + 0.3}] [expr {$contact_bottom + 0.3}]
-
-# vss: last segment and the divider's guard ring out to the vss line
-set x [expr {$divider_x + 13.5 * 1.89}]
-via via1 $x $contact_bottom 0 0 x
-rect metal2 $x [expr {$contact_bottom - 0.13}] $vss_line [expr {$contact_bottom + 0.13}]
-via via2 $vss_line $contact_bottom 0 0 x
-set y [expr {$divider_y - 12.765}]
-via via1 [expr {$divider_x + 20.0}] $y 0 0 x
-rect metal2 [expr {$divider_x + 20.0}] [expr {$y - 0.13}] $vss_line [expr {$y + 0.13}]
-via via2 $vss_line $y 0 0 x
-rect metal3 [expr {$vss_line - 0.2}] [lindex $strap_vss 0] [expr {$vss_line + 0.2}] [expr {$contact_bottom + 0.3}]
-via via3 $vss_line [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
 
 # ports
 set middle [expr {($band_drive_n + $band_drive_p) / 2.0}]

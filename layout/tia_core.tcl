@@ -130,23 +130,11 @@ set divider_x [expr {$well_line - 0.7 - 13.82}]
 set divider_y [expr {$base + 13.075}]
 set mim_x [expr {$divider_x - 13.82 - 0.8 - 10.93}]
 set mim_y [expr {$base + 10.2}]
-place tia_core_divider sky130_fd_pr__res_high_po_1p41 {w 1.41 l 20.33 nx 14 guard 1 viagb 100} $divider_x $divider_y
 place tia_core_cwell sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} $mim_x $mim_y
-set contact_top [expr {$divider_y + 11.16}]
-set contact_bottom [expr {$divider_y - 11.16}]
-for {set segment 1} {$segment < 14} {incr segment} {
-    set x [expr {$divider_x + ($segment - 7.5) * 1.89}]
-    set y [expr {$segment % 2 ? $contact_top : $contact_bottom}]
-    rect metal1 [expr {$x - 0.655}] [expr {$y - 1.0}] [expr {$x + 1.89 + 0.655}] [expr {$y + 1.0}]
-}
+lassign [divider tia_core_divider 14 20.33 $divider_x $divider_y 10.0 $strap_vreg $strap_vss $vss_line] \
+    contact_top contact_bottom
 
-# vreg: first segment and the MIM's top plate down to the strap
-set x [expr {$divider_x - 6.5 * 1.89}]
-via via1 $x $contact_bottom 0 0 x
-via via2 $x $contact_bottom 0 0 x
-via via3 $x $contact_bottom 0 0 x
-rect metal3 [expr {$x - 0.3}] [expr {$contact_bottom - 0.3}] [expr {$x + 0.3}] [expr {$contact_bottom + 0.3}]
-rect metal4 [expr {$x - 0.4}] [lindex $strap_vreg 0] [expr {$x + 0.4}] [expr {$contact_bottom + 0.4}]
+# MIM top plate down to the vreg strap
 rect metal4 [expr {$mim_x - 8.0}] [lindex $strap_vreg 0] [expr {$mim_x + 8.0}] [expr {$mim_y - 9.3}]
 
 # well node: third and fourth segments' junction to the MIM and to the PMOS guard rings
@@ -156,18 +144,6 @@ via via2 $x $contact_top 0 0 x
 rect metal3 [expr {$mim_x + 8.5}] [expr {$contact_top - 0.25}] [expr {$well_line + 0.2}] [expr {$contact_top + 0.25}]
 rect metal3 [expr {$mim_x + 8.5}] [expr {$mim_y + 10.0}] [expr {$mim_x + 10.9}] [expr {$contact_top + 0.25}]
 rect metal3 [expr {$well_line - 0.2}] [expr {$band_drive_p + [ring_y $pmos] - 0.3}] [expr {$well_line + 0.2}] [expr {$contact_top + 0.25}]
-
-# vss: last segment and the divider's guard ring out to the vss line
-set x [expr {$divider_x + 6.5 * 1.89}]
-via via1 $x $contact_bottom 0 0 x
-rect metal2 $x [expr {$contact_bottom - 0.13}] $vss_line [expr {$contact_bottom + 0.13}]
-via via2 $vss_line $contact_bottom 0 0 x
-set y [expr {$divider_y - 12.81}]
-via via1 [expr {$divider_x + 10.0}] $y 0 0 x
-rect metal2 [expr {$divider_x + 10.0}] [expr {$y - 0.13}] $vss_line [expr {$y + 0.13}]
-via via2 $vss_line $y 0 0 x
-rect metal3 [expr {$vss_line - 0.2}] [lindex $strap_vss 0] [expr {$vss_line + 0.2}] [expr {$contact_bottom + 0.3}]
-via via3 $vss_line [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
 
 # ports
 set middle [expr {($band_drive_n + $band_drive_p) / 2.0}]
