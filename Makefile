@@ -55,7 +55,7 @@ pending:
 test: deps tools rtl unit signoff pending
 
 # own operating-point and block benches, typical and slow; they probe devices by their schematic names
-op: deps tools rtl
+op: deps tools rtl layout
 	@for bench in $(OWN_BENCHES); do for corner in tt slow; do \
 	  signoff sim signoff/kregfront.toml $$bench --corner $$corner --schematic || exit 1; done; done
 
