@@ -72,7 +72,7 @@ Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five 
 
 Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. Every binding row is met there, and the only figures that miss are the stretch row at 10 MHz and the regulator's own load-step aim. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch).
 
-The regulator's load step is an own bench, `ldo_step`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
+The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
 
 Everything still open is in `signoff/pending`, which `make test` prints. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's reviews in `doc/design_review.rst`.
 

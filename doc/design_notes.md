@@ -28,7 +28,7 @@ The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffe
 
 **Wiring capacitance on the stage outputs.** The first extraction lost 7 degrees of loop margin at `slow_lowrc` against the schematic (45.7 against 52.6). About 75 fF sat on each of `stage1`, `stage2` and `out`, mostly m1 drain strips facing source strips along every finger and m2 bars across the whole finger width. The generator's `viadrn -40 viasrc +40` now puts metal only over the end of each strip where its bar runs, and the bars are 0.4 um wide at the strip ends. That brought the margin back to 47.7 degrees before the loop-gain change above.
 
-**Resistor model names.** Magic extracts the width-specific resistor models (`res_high_po_2p85`, `res_high_po_1p41`), so the schematics name those. R_F is 2.85 by 9.6 um, which gives the old 1.23 kOhm at tt. Each divider is drawn as equal segments in one guard ring (3 + 11 in the core, 6 + 22 in the buffer), and each segment is listed in the schematic because each carries its own contact resistance. The well node sits within 2 mV of the old divider's.
+**Resistor model names.** Magic extracts the width-specific resistor models (`res_high_po_2p85`, `res_high_po_1p41`), so the schematics name those. R_F is 2.85 by 9.6 um, which gives the old 1.23 kOhm at tt. Each divider is drawn as equal segments in one guard ring (3 + 11 in the core, 6 + 22 in the buffer), and each segment is listed in the schematic because each carries its own contact resistance. The well node sits within 2 mV of the old divider's. The own bench `tia_op` then lost its R_F figures, because the width-specific model wraps the kit's resistor in one more subcircuit; it now reads `xtia.xrf.x0.rhead` and `rbody`, and a .noise run at slow, 70 C shows R_F giving 47% of the input noise power (schematic), so R_F still makes its noise.
 
 **Rule checks met on the way.** A MIM sat within 1.34 um of an unrelated m3 line (capm.11), a via2 sat under the buffer's well MIM plate (capm.8), and m3 ran too close to a wide plate (met3.3d). Each was moved. With C_F cut to 160 fF, R_F's m3 lead no longer reached the smaller bottom plate and LVS found R_F open at `in`. The lead now turns up into the plate.
 
@@ -64,6 +64,8 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 **Linear pull alone was too slow, and the first comparators oscillated.** With the coupling low enough for the 8 mA margin, the linear loop alone gave 1.13 V of undershoot at tt. Comparators that drove X through a voltage node went into a relaxation oscillation of about 250 mV. Rectified currents mirrored at a finite ratio, with thresholds at 2/3 and 1.5 times the rest current, are stable. Stronger comparator gains (12/4/4) met the 100 mV aim at every corner but fell into a limit cycle at 5 mA at `fast_highrc` after 1 ns edges, so the gains are 8/3/3.
 
 **Junction areas moved the follower's resonance.** With placeholder junction areas the 8 mA margin looked fine. With M7's real areas (240 um wide) it fell to -8 degrees at tt (`ldo_loop`). C_X went from 3.3 to 5 pF.
+
+**Two slips in the new regulator benches.** The first `ldo_op` counted the current of the copy that holds `vreg` for the error amplifier's own rejection, so that copy now has its own supply. The first `ldo_step` let each settling window take in the first sample of the next edge, which its known-answer tests caught, and windows now end before the next edge.
 
 **Start-up overshoot after the revision.** The first revised circuit overshot by 135 to 153 mV at tt (`ldo_start`). The small X, I5 and MA held X low during the supply ramp, and with y floating the lvt M8 held VG low before `hold` was asserted. A 50 kOhm resistor from y to `vss` keeps M8 off while the bias comes up, and X is held at `vdd` and the droop drive off during `hold`. Overshoot is now 0 mV at every corner and settling takes 3.95 to 6.36 us (5.72 us at `fast_highrc`, where the first cut took 9.0 us because X was pinned at the top of its window). A 26 pF C_M shortened the step's settling tail but slowed start-up at slow to 9.6 us, so C_M stays at 16 pF.
 
