@@ -1,0 +1,22 @@
+model: whole channel on transistors, photodiode path, as in the transimpedance testbench
+.include ${header}
+.include ${netlist}
+.include ${kitcells}
+.include ${root}/circuits/kregfront.sp
+.include ${root}/benches/fixture.sp
+
+vdd vdd 0 ${vdd}
+vlogic vlogic 0 ${vdd}
+xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero high high zero zero fixture
+ipd in 0 dc 0 ac 1
+vhigh high 0 ${vdd}
+vzero zero 0 0
+
+.control
+save v(out)
+ac dec 40 100k 10g
+set wr_singlescale
+set wr_vecnames
+wrdata channel_ac.txt v(out)
+.endc
+.end
