@@ -69,7 +69,7 @@ module selftest_tb;
   task automatic check(logic good, string what);
     if (good !== 1'b1) begin
       failures++;
-      if (failures <= 20) $display("FAIL %s: %s at %0t ns", label, what, $realtime);
+      if (failures <= 20) $display("FAIL %s: %s at %0.1f ns", label, what, $realtime);
     end
   endtask
 
