@@ -5,7 +5,7 @@ JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OWN_BENCHES := tia_op vth_sweep ldo_op ldo_step cmp_delay injector_dc glitch
 
-.PHONY: all rtl layout pictures deps tools unit signoff pending test op crossings mismatch clean
+.PHONY: all rtl layout pictures deps tools unit signoff pending test op flow crossings mismatch clean
 
 all: deps tools rtl layout
 	signoff sim signoff/kregfront.toml prbs --corner tt
@@ -37,10 +37,11 @@ deps:
 
 # The simulators and the kit come with this kind of machine; say so plainly if one is missing.
 tools:
-	@for tool in ngspice iverilog vvp magic signoff; do \
+	@for tool in ngspice iverilog vvp magic openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice's ivlng.so for d_cosim" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing sky130A under PDK_ROOT" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "missing the ORFS flow under FLOW_HOME" >&2; exit 1; }
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +59,10 @@ test: deps tools rtl unit signoff pending
 op: deps tools rtl layout
 	@for bench in $(OWN_BENCHES); do for corner in tt slow; do \
 	  signoff sim signoff/kregfront.toml $$bench --corner $$corner --schematic || exit 1; done; done
+
+# The self-test block through the stock ORFS flow into build/flow, timed at slow and fast
+flow: deps tools
+	FLOW_CORES=$(JOBS) flow/run.sh
 
 # Each block's short benches once at the crossings of the specification's ranges, outside CI.
 # doc/crossings.md is written from the runs.
