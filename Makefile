@@ -5,7 +5,7 @@ JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OWN_BENCHES := tia_op vth_sweep ldo_op ldo_step cmp_delay injector_dc glitch
 
-.PHONY: all rtl layout pictures deps tools unit signoff pending test op crossings mismatch clean
+.PHONY: all rtl layout pictures deps tools unit signoff pending test op crossings mismatch datasheet clean
 
 all: deps tools rtl layout
 	signoff sim signoff/kregfront.toml prbs --corner tt
@@ -84,6 +84,18 @@ crossings: deps tools rtl layout
 mismatch: deps tools rtl layout
 	signoff sim signoff/kregfront.toml decision --corner tt --samples 200 -j $(JOBS) --out build/mismatch | tail -3
 	$(PYTHON) -m meas.records mismatch build/mismatch
+
+# doc/datasheet.md and its plots from a finished signoff run (SIGNOFF_RUN), outside CI.
+# signoff run leaves ldo_step out, as no row uses it, so the load steps are simulated here.
+SIGNOFF_RUN ?= build/signoff/kregfront
+STEP_CORNERS := tt,slow,fast,slow_lowrc,fast_highrc
+
+datasheet: deps tools
+	@rm -rf build/datasheet; mkdir -p build/datasheet
+	@command="signoff sim signoff/kregfront.toml ldo_step --corner $(STEP_CORNERS) -j 2 --out build/datasheet/ldo_step"; \
+	  echo "$$command" > build/datasheet/ldo_step.command; echo "$$command"; \
+	  $$command > build/datasheet/ldo_step.log 2>&1 || { tail -5 build/datasheet/ldo_step.log; exit 1; }
+	$(PYTHON) -m meas.datasheet --run $(SIGNOFF_RUN) --load-step build/datasheet/ldo_step
 
 clean:
 	rm -rf build

@@ -1,0 +1,7 @@
+# Channel datasheet
+
+<!-- datasheet: source -->
+
+## Electrical characteristics
+
+<!-- datasheet: electrical -->
