@@ -20,11 +20,12 @@ xreset_b reset_b 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__inv_1
 xenable_a enable_drive 0 0 vlogic vlogic enable_b sky130_fd_sc_hd__inv_1
 xenable_b enable_b 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
 
-* code 12
-vcode3 code_in3 0 {vdd}
-vcode2 code_in2 0 {vdd}
-vcode1 code_in1 0 0
-vcode0 code_in0 0 0
+* code 12 unless a run sets another
+.param code = 12
+vcode3 code_in3 0 {vdd * floor(code / 8)}
+vcode2 code_in2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode1 code_in1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode0 code_in0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * self-test logic in Icarus
 * A clock that crosses an unknown band gives Icarus two rising edges, 0 to x and x to 1,
@@ -43,9 +44,10 @@ areadout [derr7 derr6 derr5 derr4 derr3 derr2 derr1 derr0 ddone] [errors7 errors
 .model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"] delay=0.6n
 
 .control
-save v(vdd) v(clk_cmp) v(xbench.bit3) v(ref) v(out) v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
+save v(vdd) v(clk_cmp) v(xbench.bit3) v(xbench.bit2) v(xbench.bit1) v(xbench.bit0) v(ref) v(out) v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 tran 20p 560n
-let sent = v(xbench.bit3)
+* any bit high is a sent one
+let sent = v(xbench.bit3) + v(xbench.bit2) + v(xbench.bit1) + v(xbench.bit0)
 let difference = v(ref) - v(out)
 set wr_singlescale
 set wr_vecnames

@@ -90,7 +90,7 @@ benches named in the design notes, on the schematic.
      - Run until ``done`` plus two cycles, print 127 errors unless ``done`` is 1, count an unknown ``dout``
        as an error.
      - Logic bench cases with ``dout`` at 0, 1 and X; a ``prbs`` fault with ``clk_cmp`` stopped.
-     - Run length and the unknown ``dout`` are in the bench and the logic. The logic bench cases and the stopped-clock fault are pending.
+     - Met. The logic bench (row ``logic_bench``) runs ``dout`` stuck at 0, at 1 and at X, inverted and one bit late, and predicts 64, 63, 127, 127 and 63 errors, which the block counts. The planted fault ``prbs_clock_stopped`` holds ``clk_cmp`` at DC in the PRBS testbench and fails ``prbs_typical``.
    * - R10
      - The plan credited the pass stage's gain. Ripple is rejected only by A10 (1 + T_slow), and the error
        amplifier's PMOS mirror carries ``vdd`` to ``vctl``.

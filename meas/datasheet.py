@@ -3,6 +3,7 @@
 import argparse
 import csv
 import io
+import json
 import math
 import os
 import re
@@ -229,6 +230,45 @@ def electrical_table(config, values, command):
             cells, status, run = ["", "not measured", ""], "not measured", ""
         about = row.about.replace("|", r"\|")
         lines.append(f"| {about} | " + " | ".join(cells + [limit_text(row), row.unit, status, netlist, run]) + " |")
+    return "\n".join(lines)
+
+
+# model beside the transistors
+
+MODEL_FIGURES = [
+    ("zt_dbohm", "tr_zt_dbohm", "Z_T (dBOhm)"),
+    ("bw_mhz", "tr_bw_mhz", "Bandwidth (MHz)"),
+    ("zt100m_dbohm", "tr_zt100m_dbohm", "Z_T at 100 MHz (dBOhm)"),
+]
+MODEL_ONLY = [
+    ("err100m_db", "Error at 100 MHz (dB)"),
+    ("pm_deg", "Loop margin (deg)"),
+    ("noise_pa", "Noise (pA/rtHz)"),
+    ("psr100k_db", "Rejection at 100 kHz (dB)"),
+    ("psr10m_db", "Rejection at 10 MHz (dB)"),
+    ("inj_err_db", "Injector error (dB)"),
+    ("sens_uapp", "Sensitivity (uApp)"),
+]
+
+
+def model_table(run, corners):
+    """The model's figures at each corner, with the whole channel's transistor figures beside the first ones."""
+    titles = [f"{title}, model / transistors" for _, _, title in MODEL_FIGURES] + [title for _, title in MODEL_ONLY]
+    lines = ["| Corner | " + " | ".join(titles) + " |", "|---" * (len(titles) + 1) + "|"]
+    for corner in corners:
+        path = os.path.join(run, "spec", "model", corner, "model_parameters.json")
+        try:
+            with open(path) as handle:
+                found = json.load(handle)["figures"]
+        except (OSError, KeyError, ValueError) as error:
+            raise MeasureError(f"cannot read the model's figures at {corner}: {error}") from error
+        needed = [name for pair in MODEL_FIGURES for name in pair[:2]] + [name for name, _ in MODEL_ONLY]
+        missing = [name for name in needed if not isinstance(found.get(name), (int, float))]
+        if missing:
+            raise MeasureError(f"{path}: no {', '.join(missing)}")
+        cells = [f"{found[model]:.4g} / {found[transistor]:.4g}" for model, transistor, _ in MODEL_FIGURES]
+        cells += [f"{found[name]:.3g}" for name, _ in MODEL_ONLY]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -480,6 +520,7 @@ def build(config_path, run, step_folder, template_path, command):
         "source": notice,
         "electrical": electrical_table(config, values, command),
         "load_step": step_table(step_folder, config.corners),
+        "model": model_table(run, config.corners),
     }
     try:
         with open(template_path) as handle:

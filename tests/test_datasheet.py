@@ -168,3 +168,27 @@ def test_sampling_instants_are_rising_edges():
     assert edges * 1e9 == pytest.approx([11, 15, 19, 23, 27], abs=0.02)
     with pytest.raises(MeasureError):
         datasheet.sampling_instants(time, np.zeros_like(time), 1.8, (10e-9, 30e-9))
+
+
+def _model_run(tmp_path, figures):
+    import json
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_parameters.json").write_text(json.dumps({"figures": figures}))
+    return tmp_path
+
+
+def test_model_table_puts_the_model_beside_the_transistors(tmp_path):
+    names = [name for pair in datasheet.MODEL_FIGURES for name in pair[:2]] + [n for n, _ in datasheet.MODEL_ONLY]
+    figures = {name: 1.0 for name in names}
+    figures.update(zt_dbohm=63.9, tr_zt_dbohm=64.1)
+    table = datasheet.model_table(str(_model_run(tmp_path, figures)), ["tt"])
+    assert "| tt | 63.9 / 64.1 |" in table
+
+
+def test_model_table_refuses_a_missing_figure(tmp_path):
+    run = _model_run(tmp_path, {"zt_dbohm": 63.9})
+    with pytest.raises(MeasureError):
+        datasheet.model_table(str(run), ["tt"])
+    with pytest.raises(MeasureError):
+        datasheet.model_table(str(run), ["slow"])

@@ -1,16 +1,66 @@
 # kregfront datasheet
 
+kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light.
+
 <!-- datasheet: source -->
 
 ## Pins
 
+The channel's analog top `kregfront`:
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V, shared with logic |
+| `vss` | ground | |
+| `vset` | analog input | Regulator set point, 0.70 V from the chip's bandgap; `vreg` is 2 x `vset`. Characterised with a 10 kOhm, 1 pF source. |
+| `iref` | analog input | Injector reference, 5 uA into the pin; the pin sits at about 0.70 V. Characterised with a source of 20 MOhm and 2 pF. |
+| `in` | analog input | Photodiode (490 fF). Light or the injector draws current out of `in`. |
+| `out` | analog output | Buffer output to the post-amplifier (100 fF). It falls for a sent one. |
+| `ref` | analog output | Replica level, the comparator's threshold, with 0.5 pF on chip |
+| `clk_cmp` | digital input | Comparator clock, 250 MHz, 3.0 ns after the rising edge of the logic clock |
+| `dout` | digital output | Decision, 1 for a sent one |
+| `bit3` to `bit0` | digital inputs | Injector bits, from `selftest` |
+| `code3` to `code0` | digital inputs | Half-weight copy for the replica, from `selftest` |
+
+The self-test block `selftest`, on `vdd`:
+
+| Pin | Direction | Description |
+|---|---|---|
+| `clk` | input | Logic clock, 250 MHz |
+| `rst_n` | input | Asynchronous reset, active low |
+| `enable` | input | Starts the PRBS-7 sequence |
+| `code[3:0]` | input | Test current in units of 5 uA; 12 gives 60 uApp |
+| `dout` | input | Comparator decision |
+| `bit[3:0]` | output | `code` while the PRBS bit is one, else zero |
+| `rcode[3:0]` | output | `code`, registered, to the replica's copy |
+| `errors[7:0]` | output | Wrong decisions counted, saturating at 255 |
+| `done` | output | Set once 127 bits have been compared |
+
 ## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.62 | 1.80 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| `vset` | | 0.70 | | V |
+| `iref` | | 5 | | uA |
+| Photodiode capacitance | | 490 | | fF |
+| Load on `out` | | 100 | | fF |
+| Bit rate and clock | | 250 | | Mb/s, MHz |
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), slow_lowrc (ss, 1.62 V, 0 C, low R and C) and fast_highrc (ff, 1.98 V, 70 C, high R and C). Noise is given at the slow corner at 70 C and supply rejection at 1.62 V, as the specification sets them.
 
 ## Electrical characteristics
 
 In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic. Typ is the tt corner. A row with mismatch samples gives the least and the greatest sample.
 
 <!-- datasheet: electrical -->
+
+## Model
+
+The Python model (`model/`) takes its parameters from block simulations at each corner: the TIA core in its own loop and with its input held, the buffer, the regulator with the channel's load current, and the injector. The TIA core and the buffer are their extracted netlists. Its transimpedance is compared with the whole channel on transistors, and its other figures are its own, at each corner's own supply and temperature (so its noise and rejection are not at the conditions of the rows above). Sensitivity is twice Q at 1e-12 (7.03) times the rms input noise of the TIA and the buffer alone over the channel's own noise bandwidth.
+
+<!-- datasheet: model -->
 
 ## Regulator load step
 

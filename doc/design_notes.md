@@ -102,3 +102,51 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 **Output delay of d_cosim.** ngspice's `d_cosim` puts 1 ns between an input event and the outputs unless its `delay` is set, so the injector stepped 1.3 ns after the logic clock instead of the 0.2 to 0.8 ns in the plan. The PRBS bench now sets 0.6 ns, the clock-to-Q of the kit's dfrtp_1 at ss, -40 C, 1.60 V with a light load.
 
 **Samples before the first bit.** The PRBS figures of the worst one and worst zero first included the comparator edges before reset and enable, where the threshold is still settling. They now skip the five edges before the first PRBS bit.
+
+**Logic testbench slips.** A wrong PRBS feedback tap that still gives a 127-bit sequence (`prbs[6] ^ prbs[3]`) leaves every error and `done` count exactly as before, so checking those counts alone passes it. The logic bench now compares `bit` at every cycle with its own PRBS-7 of x^7 + x^6 + 1, and that is what catches the planted tap fault. Icarus also reported only "syntax error" for a function argument named `before`, which is a reserved word of SystemVerilog (from `solve ... before`).
+
+## Self-test block in the flow
+
+**Setup miss with stock synthesis.** The first routed block missed setup by 0.61 ns at the slow corner (ss, 100 C, 1.60 V, maximum RC) with the 5% derate. ABC had built the `errors` incrementer as a ripple of seven half adders, behind a flip-flop whose clock-to-output is 0.86 ns there, and the flow's repair could not close it. With `SYNTH_ARGS = -noabc` four half adders remain and setup has 0.16 ns of slack.
+
+**Removal on `rst_n`.** In one trial, a single buf_4 drove `rst_n` into all 36 flip-flops, and its 0.5 to 0.63 ns slew raised the removal time to 0.8 ns, which the flow's hold repair gave up on (RSZ-0064). A fanout limit of 10 in the SDC gives `rst_n` a buffer tree. Removal now has 0.23 ns at slow and 0.11 ns at fast. The `-noabc` run also passed without the limit, so we keep it only as margin.
+
+The margins are thin (0.16 ns of setup at slow, 0.06 ns of hold at fast), and they were exactly the same on 2 and 4 cores.
+
+## Model
+
+The model (`model/`) is run by the command bench `model` at every corner. It simulates the blocks through `signoff`'s header and netlist (the TIA core in its own loop and with its input held, the buffer, the regulator with the channel's load current, and the injector), fits each inverter stage and the buffer with one pole, and compares its transimpedance at 100 MHz with the whole channel on transistors.
+
+**Regulator noise counted twice over.** The first cut gave 7.8 pA/rtHz of input noise at tt and 70 C, where the transistor `noise` bench gives 6.35. Two things were missing. The regulator's output noise was taken with an ideal load, and it is divided by 1 + Z_out Y_load once the channel loads `vreg`. Also, `vreg` reaches `out` through the buffer directly as well as through the TIA core, and the two paths partly cancel, because the buffer inverts what the core passes on. With the buffer's own `vreg` transfer in the model, it gives 6.21 pA/rtHz.
+
+**ngspice's noise plot names.** After an operating point and two AC runs, the noise spectrum was plot noise2, not noise1, and the deck failed to find it. The decks now go to the plot before the integrated noise with `setplot previous`.
+
+**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A 0.5 pF MIM on `out` in the channel top halves the buffer's pole. The model, at each corner in turn with the buffer's pole scaled, put the sensitivity under 4 uApp at fast for the cost of a few MHz of bandwidth at `fast_highrc`. On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is 3.76 uApp at fast, the bandwidth is 269.5 MHz at `fast_highrc` (it was 276.4), and `prbs` still makes no error, with worst margins of 46/37 mV at slow and 41/34 mV at `slow_lowrc`.
+
+## Ripple at 10 MHz
+
+The stretch row at 10 MHz gives 11.8 dB at the fast corner against 20 dB. At 10 MHz the fast loop's gain is near one, so ripple reaches `vreg` through the pass device unless the pass gate follows `vdd`, and that is what C_X to `vdd` does. With C_X at 102 pF the row gave 19.3 dB, but X then moved too slowly for the load step. Three attempts were simulated at fast (`psr`, `ldo_loop` and `ldo_step`, schematic regulator):
+
+| Change | 10 MHz (dB) | Margin at 0.1 mA (deg) | Load step, 100 ns (mV) |
+|---|---|---|---|
+| none | 11.81 | 54.3 | 104 / 92 |
+| output capacitor 360 pF | 12.06 | 35.4 | 100 / 135 |
+| C_X 20 pF to `vdd` | 15.95 | 48.0 | 149 / 172 |
+| 10 pF from `vdd` to the pass gate | 11.72 | 53.5 | 107 / 94 |
+
+None reaches 20 dB, and the one that helps gives up the load step and the margin, so the row stays missed.
+
+## Planted faults
+
+Each fault is a patch that `signoff` applies to a copy of the project.
+
+| Fault | Slip | Caught by | Figure without and with it |
+|---|---|---|---|
+| `injector_reference_half_width` | injector reference sink at 2 um, half a unit's width | `injector_error` at every corner | transistors 0.065 and 6.23 dB at tt; the model's injector error 0.062 and 6.69 dB, its unit current 4.96 and 10.8 uA |
+| `ldo_cf_left_out` | CF of Rz-CF left out | `ldo_fast_pm_light` at every corner | 54 to 64 deg, and -6 to 4.5 deg |
+| `prbs_clock_stopped` | comparator clock of the PRBS testbench left at DC | `prbs_typical` | 0 errors, and errors counted |
+| `logic_prbs_tap` | PRBS feedback from `prbs[3]` | `logic_bench` | 0 failures, and 336 |
+| `logic_bit_reset` | `bit` left out of the reset | `logic_reset` | 0 unknown outputs, and 4 |
+| `layout_well_on_vreg` (core's configuration) | PMOS well bars drawn on `vreg` | LVS | |
+
+The model's fault moved only the injector figures of the model, as it should. Its transimpedance at 100 MHz still agreed within 0.18 dB.
