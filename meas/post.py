@@ -124,19 +124,24 @@ def prbs():
     final = {name: float(vector[-1]) for name, vector in data.items()}
     names = ["done"] + [f"errors{index}" for index in range(8)]
     levels = {name: final[f"v({name})"] for name in names if f"v({name})" in final}
-    errors = figures.selftest_errors(levels, vdd)
-    # The deck resets at 12 ns and enables at 20 ns; the comparator edges at 4, 8, 12,
-    # 16 and 20 ns come before the first PRBS bit and are not decisions of the test.
-    _, margin, worst_one, worst_zero, count = _decisions(data, skip=5)
-    time, sent, out = figures._need(data, "time", "sent", "v(out)")
-    return {
-        "errors": errors,
-        "worst_one_mv": worst_one * 1e3,
-        "worst_zero_mv": worst_zero * 1e3,
-        "decisions": count,
+    time, clock, sent, out = figures._need(data, "time", "v(clk_cmp)", "sent", "v(out)")
+    result = {
+        "errors": figures.selftest_errors(levels, vdd),
         "glitch_rise_mv": figures.wrong_way_excursion(time, sent, out, vdd, 1) * 1e3,
         "glitch_fall_mv": figures.wrong_way_excursion(time, sent, out, vdd, -1) * 1e3,
     }
+
+    # A comparator clock that never rises leaves no sampling instant, and the self-test's
+    # own count is then the only figure of the run.
+    if len(figures.rising_edges(time, clock, vdd / 2)) == 0:
+        result["decisions"] = 0
+        return result
+
+    # The deck resets at 12 ns and enables at 20 ns; the comparator edges at 4, 8, 12,
+    # 16 and 20 ns come before the first PRBS bit and are not decisions of the test.
+    _, margin, worst_one, worst_zero, count = _decisions(data, skip=5)
+    result.update(worst_one_mv=worst_one * 1e3, worst_zero_mv=worst_zero * 1e3, decisions=count)
+    return result
 
 
 def decision():

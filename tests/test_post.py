@@ -129,3 +129,35 @@ def test_ldo_loop_prints_each_margin_from_its_own_run(tmp_path, slow_order):
     unity = values[f"ugf_slow_{worse}_mhz"] * 1e6
     assert values["pm_slow_deg"] == values[f"pm_slow_{worse}_deg"]
     assert values["pm_slow_deg"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e4) + np.arctan(unity / 2e6)), abs=0.5)
+
+
+def prbs_run(folder, clock_runs, errors, done):
+    """A short PRBS record whose self-test outputs hold a count at the end."""
+    vdd = 1.8
+    time = np.linspace(0, 40e-9, 4001)
+    clock = vdd * ((time % 4e-9) > 2e-9) if clock_runs else np.zeros_like(time)
+    sent = vdd * ((time // 4e-9) % 2)
+    out = 0.6 - 0.05 * sent / vdd
+    difference = np.where(sent > 0, 0.03, -0.03)
+    dout = sent.copy()
+    columns = {"time": time, "v(vdd)": np.full_like(time, vdd), "v(clk_cmp)": clock, "sent": sent,
+               "difference": difference, "v(out)": out, "v(dout)": dout, "v(done)": np.full_like(time, vdd * done)}
+    for index in range(8):
+        columns[f"v(errors{index})"] = np.full_like(time, vdd * ((errors >> index) & 1))
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values()))
+    (folder / "prbs.txt").write_text(" ".join(columns) + "\n" + rows + "\n")
+
+
+def test_prbs_with_a_stopped_comparator_clock_keeps_the_self_test_count(tmp_path):
+    prbs_run(tmp_path, clock_runs=False, errors=64, done=1)
+    values = values_of(run("prbs", tmp_path))
+    assert values["errors"] == 64
+    assert values["decisions"] == 0
+
+
+def test_prbs_counts_decisions_of_a_running_clock(tmp_path):
+    prbs_run(tmp_path, clock_runs=True, errors=0, done=1)
+    values = values_of(run("prbs", tmp_path))
+    assert values["errors"] == 0
+    assert values["decisions"] == 5
+    assert values["worst_one_mv"] == pytest.approx(30)

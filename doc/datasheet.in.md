@@ -101,3 +101,26 @@ Rejection of ripple on `vdd` at the TIA output at every corner at 1.62 V, from t
 | ![tia_core](tia_core_layout.png) | ![tia_buffer](tia_buffer_layout.png) |
 
 ## Production test
+
+The self-test needs no light and no analog measurement. The tester supplies `vdd`, `vset`, `iref` and two clocks, runs `selftest` at two codes and reads `errors` and `done`.
+
+**Power-up.** `vset` and `iref` may be present from the start. Ramp `vdd` from 0 V to its test level in 1 us, the ramp at which start-up was simulated (slower ramps were not simulated), and wait 10 us, the limit on the regulator's settling (6.4 us at the slowest corner). Hold `rst_n` low and `enable` low during power-up.
+
+**Sources.** `vset` is 0.70 V from a source of 10 kOhm or less. The regulator's input is a gate, so it draws no current, but the source's noise appears twice over on `vreg`. `iref` is 5 uA into a pin that sits near 0.70 V, from a source of 20 MOhm or more, whose loss is then 0.7% of the current.
+
+**Clocks.** `clk` runs at 250 MHz. `clk_cmp` runs at the same frequency, and each of its rising edges comes 3.0 ns after a rising edge of `clk` (1.0 ns before the next one).
+
+**Sequence.** For each code:
+
+1. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
+2. Release `rst_n`, then assert `enable`.
+3. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later.
+
+| Step | Code | Test current | Pass | Fail |
+|---|---|---|---|---|
+| 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
+| 2 | <!-- datasheet: lowest_code --> | | recorded only | |
+
+Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, and its error count is logged for each die, because at that code the decision margin is within the spread that mismatch gives, so a count there tells how much margin a die has rather than whether it works. The test takes about 11 us per die, most of it the 10 us wait after power-up, and each code takes 135 cycles (0.54 us).
+
+**What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.
