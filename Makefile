@@ -102,7 +102,7 @@ model-records: deps tools layout
 
 # The PRBS self-test at low codes and every corner, for the tester's lowest code; doc/codes.md
 # is written from the runs.
-LOW_CODES := 2,3,4
+LOW_CODES := 1,2,3,4
 
 codes: deps tools rtl layout
 	@rm -rf build/codes; mkdir -p build/codes

@@ -42,12 +42,12 @@ Both are drawn by short Magic scripts that place the kit's own device generators
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The worst corner is given. The run took 11.6 minutes on 8 cores.
+Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The model's rows take their parameters from the same netlists. The worst corner is given. The whole datasheet, with minimum, typical and maximum over the corners and the main curves, is `doc/datasheet.md`.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
 | Transimpedance | at least 60 dBOhm | 62.04 dBOhm | fast | extracted | met |
-| -3 dB bandwidth | at least 200 MHz | 276.4 MHz | fast_highrc | extracted | met |
+| -3 dB bandwidth | at least 200 MHz | 269.5 MHz | fast_highrc | extracted | met |
 | Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | 5.95 pA/rtHz | slow, 70 C | extracted | met |
 | Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | 38.19 dB | fast_highrc | extracted | met |
 | Injector against photodiode path | at most 1 dB | 0.065 dB | tt | extracted | met |
@@ -55,26 +55,57 @@ Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five 
 | PRBS-7 errors at 250 Mb/s, every corner | 0 | 0 | all | extracted | met |
 | PRBS-7 errors at typical | 0 | 0 | tt | extracted | met |
 | Supply power, injector off | at most 12 mW | 5.34 mW | tt | extracted | met |
-| Decision errors over mismatch (20 samples) | 0 | 0 (worst margin 34.2 mV) | tt | extracted | met |
+| Decision errors over mismatch (20 samples) | 0 | 0 (worst margin 34.1 mV) | tt | extracted | met |
 | LDO fast-loop margin, 0.1 mA | at least 45 deg | 54.3 deg | fast | schematic | met |
 | LDO fast-loop margin, 5 mA | at least 45 deg | 81.8 deg | fast_highrc | schematic | met |
 | LDO slow-loop margin | at least 45 deg | 85.4 deg | fast | schematic | met |
 | LDO fast-loop gain at 0.1 mA (own row) | at least 10 | 417 | fast | schematic | met |
 | TIA loop margin, main and replica | at least 45 deg | 59.9 deg | slow_lowrc | extracted | met |
-| LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.36 us | slow | schematic | met |
-| LDO start-up overshoot over 2 x vset | at most 70 mV | 0 mV | all | schematic | met |
-| Model against transistors at 100 MHz | at most 1 dB | not measured | | | pending, no model yet |
-| Logic bench failures | 0 | not measured | | | pending |
-| Logic outputs unknown after reset | 0 | not measured | | | pending |
-| Flow setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | not measured | | | pending |
-| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | not measured | | | pending, no model yet |
+| LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.36 us | slow | extracted | met |
+| LDO start-up overshoot over 2 x vset | at most 70 mV | 0 mV | all | extracted | met |
+| Model against transistors, Z_T at 100 MHz | at most 1 dB | 0.185 dB | tt | model | met |
+| Logic bench failures | 0 | 0 | | RTL in Icarus | met |
+| Logic outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
+| Flow setup slack, 5% derate | at least 0 ns | 0.162 ns | ss, 100 C, 1.60 V | routed | met |
+| Flow hold slack, 5% derate | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed | met |
+| Flow routing violations | 0 | 0 | | routed | met |
+| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | 3.76 uApp | fast | model | met |
 | Ripple rejection at 10 MHz (stretch) | at least 20 dB | 11.81 dB | fast | extracted | missed |
 
-Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. Every binding row is met there, and the only figures that miss are the stretch row at 10 MHz and the regulator's own load-step aim. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch).
+The start-up rows run the whole channel, so their TIA core and buffer are extracted too. The two flow slacks are timed on the routed self-test block at the kit's slow and fast Liberty corners, each alone, with parasitics extracted at that corner's RC.
+
+### Model
+
+The Python model under `model/` is the command bench `model`. At each corner it simulates the blocks alone through `signoff`'s netlists (the TIA core in its loop and with its input held, the buffer, the regulator with the channel's load current and the injector), fits each inverter stage and the buffer with one pole, and takes R_F, C_F and the input capacitance from the core's admittances. From these it computes Z_T(f), the closed-loop poles and the loop margin, the input noise from R_F, the amplifier, the buffer and `vreg`, the supply rejection through the regulator's output impedance and the TIA's sensitivity to `vreg`, and the injector's error. Its Z_T at 100 MHz agrees with the whole channel on transistors within 0.19 dB at every corner. Its other figures are printed beside the transistors' (for example, noise 6.21 against 6.35 pA/rtHz at tt and 70 C, rejection at 100 kHz 46.6 against 46.6 dB at tt, `signoff sim signoff/kregfront.toml model noise psr --corner tt`). `make model-records` writes `doc/model_records.md`, the noise-limited error rate against input current and the injector's error at codes 1 to 15 at every corner.
+
+### Self-test logic
+
+`selftest` has a self-checking testbench in Icarus (`tests/logic/`), the command bench `logic`. It runs the block against a model of the channel that returns the sent bit as `dout` a cycle later, with `dout` good, stuck at 0, stuck at 1, unknown, inverted and one bit late, and checks `bit` against its own PRBS-7 every cycle and `errors` and `done` against the counts it predicts. The reset test holds `rst_n` low from time zero with every other input unknown and counts the outputs that are still unknown after reset. The command bench `flow` runs the kit's stock OpenROAD flow (`flow/run.sh`, platform sky130hd) on the block at 250 MHz with the slow and fast corners and a 5% derate, and then times the routed block at each corner alone. The block is 36 flip-flops on a 62.7 um square die.
+
+### Planted faults
+
+Each is a patch, applied by `signoff` to a copy of the project, that must turn a passing row into a failing one. They are listed with their figures in the design notes.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `injector_reference_half_width` | injector reference sink at half a unit's width; also moves the model's injector error from 0.06 to 6.7 dB | `injector_error` |
+| `ldo_cf_left_out` | CF of the regulator's Rz-CF left out | `ldo_fast_pm_light` at every corner |
+| `prbs_clock_stopped` | comparator clock of the PRBS testbench left at DC | `prbs_typical` |
+| `logic_prbs_tap` | PRBS feedback from the wrong tap | `logic_bench` |
+| `logic_bit_reset` | `bit` left out of the reset | `logic_reset` |
+| `layout_well_on_vreg` | PMOS well bars of the core drawn on `vreg` | LVS, in `signoff/tia_core.toml` |
+
+### Records
+
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both were last run before the 0.5 pF band limit on `out` went in. That MIM lowers the bandwidth by 7 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but the two records themselves were not run again. `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`), which sets the tester's second code. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 
 The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
 
-Everything still open is in `signoff/pending`, which `make test` prints. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's reviews in `doc/design_review.rst`.
+Everything still open is in `signoff/pending`, which `make test` prints: the load-step aim and the stretch row at 10 MHz, each with its best figure and three recorded attempts. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's reviews in `doc/design_review.rst`.
+
+### Release
+
+RELEASE_VERDICT
 
 ## Running it
 
@@ -86,6 +117,10 @@ make layout   # the drawn TIA core and buffer, into build/layout
 make crossings  # short benches at the crossings of the ranges, writes doc/crossings.md
 make mismatch   # the decision bench at 200 mismatch samples
 make pictures   # the layout pictures in doc/
+make flow       # the self-test block through the OpenROAD flow, into build/flow
+make model-records  # the model at every corner, writes doc/model_records.md
+make codes      # the PRBS self-test at codes 1 to 4, writes doc/codes.md
+make datasheet  # doc/datasheet.md and its plots from the last signoff run
 ```
 
 Both `make` and `make test` install the Python packages they need (`requirements.txt`) and check for their tools first. `.ci/run` also installs `make` from Debian's packages and then runs `make test`.
@@ -99,8 +134,10 @@ The project needs these tools on the machine: ngspice 45 with its d_cosim bridge
 | `circuits/` | One SPICE subcircuit per block, and the channel top `kregfront.sp` |
 | `layout/` | Magic scripts of the drawn TIA core and buffer, and the picture script |
 | `rtl/` | `selftest.sv` |
+| `model/` | The Python model of the channel and its block decks |
+| `flow/` | The OpenROAD flow script, configuration and constraints of `selftest` |
 | `benches/` | Plain ngspice testbenches, one per row group, and the shared `fixture.sp` |
 | `meas/` | Figure extraction from the waveforms that the benches write, and the records of the long make targets |
-| `tests/` | Unit tests of the figure extraction, and the planted faults under `tests/faults/` |
+| `tests/` | Unit tests of the figure extraction and the model, the logic testbenches under `tests/logic/`, test inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `signoff/` | The channel's configuration with the locked limits, the drawn blocks' configurations and the pending list |
-| `doc/` | Design notes, the review table, the crossings record and the layout pictures |
+| `doc/` | The datasheet and its plots, design notes, the review table, the records of the long make targets and the layout pictures |

@@ -103,6 +103,8 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Samples before the first bit.** The PRBS figures of the worst one and worst zero first included the comparator edges before reset and enable, where the threshold is still settling. They now skip the five edges before the first PRBS bit.
 
+**A stopped comparator clock voided the run.** The planted fault that holds `clk_cmp` at DC in the PRBS testbench first gave no figure at all, because the measurement of the sampled margins found no clock edge and stopped, and `signoff` does not count a run without a value as a catch. The self-test's own count does not need the clock edges, so `prbs` now prints `errors` (64 with the stopped clock, every sent one missed) and `decisions = 0`, and leaves out the margins that have no sampling instant.
+
 **Logic testbench slips.** A wrong PRBS feedback tap that still gives a 127-bit sequence (`prbs[6] ^ prbs[3]`) leaves every error and `done` count exactly as before, so checking those counts alone passes it. The logic bench now compares `bit` at every cycle with its own PRBS-7 of x^7 + x^6 + 1, and that is what catches the planted tap fault. Icarus also reported only "syntax error" for a function argument named `before`, which is a reserved word of SystemVerilog (from `solve ... before`).
 
 ## Self-test block in the flow
