@@ -16,10 +16,9 @@ xreplica rin replica_out replica_out vreg vss tia_replica
 xreplica_buffer replica_out ref vreg vss buffer_replica
 * 0.5 pF against kickback
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-* Band limit on out, about 0.5 pF. It halves the buffer's pole at the fast corner, which
-* takes the noise bandwidth there from 585 to about 450 MHz for 7 MHz of signal bandwidth
-* at fast_highrc.
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Band limit on out, about 0.8 pF. It lowers the buffer's pole at the fast corner, where
+* the noise bandwidth is widest, and costs 13 MHz of bandwidth at fast_highrc.
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * decision
 xcomparator clk_cmp ref out dout vdd vss comparator

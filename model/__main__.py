@@ -67,6 +67,7 @@ def main():
         "c_f_ff": p.c_f * 1e15,
         "c_in_ff": p.c_in * 1e15,
         "loop_gain": float(np.prod(p.stage_gain)),
+        "r_o_ohm": p.output_ohm,
         "buffer_gain": p.buffer_gain,
         "unit_ua": channel.unit_current(p) * 1e6,
     })

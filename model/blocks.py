@@ -140,20 +140,28 @@ def on_grid(freq, response, grid):
 
 
 def fit_inverting_pole(freq, transfer, low_hz=LOW_HZ, band=FIT_BAND_HZ):
-    """Gain and pole of -a0 / (1 + j f / fp) that fit an inverting stage.
-
-    Im(-a0 / transfer) = f / fp, fitted by least squares over the band.
-    """
-    freq = np.asarray(freq, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
+    """Gain and pole of -a0 / (1 + j f / fp) that fit an inverting stage."""
     low = at_frequency(freq, transfer, low_hz)
     if low.real >= 0:
         raise ModelError(f"the stage does not invert at {low_hz:g} Hz ({low:.3g})")
+    return fit_pole(freq, -np.asarray(transfer), low_hz, band)
+
+
+def fit_pole(freq, response, low_hz=LOW_HZ, band=FIT_BAND_HZ):
+    """Value and pole of h0 / (1 + j f / fp) that fit a response.
+
+    Im(h0 / response) = f / fp, fitted by least squares over the band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    low = at_frequency(freq, response, low_hz)
+    if low.real <= 0:
+        raise ModelError(f"the response is not positive at {low_hz:g} Hz ({low:.3g})")
     gain = abs(low)
     inside = (freq >= band[0]) & (freq <= band[1])
     if inside.sum() < 3:
         raise ModelError("too few points in the fitting band")
-    slope = np.imag(-gain / transfer[inside])
+    slope = np.imag(gain / response[inside])
     pole = np.sum(freq[inside] ** 2) / np.sum(freq[inside] * slope)
     if not pole > 0:
         raise ModelError(f"no pole found ({pole:g} Hz)")
@@ -183,12 +191,6 @@ def characterise(corner):
     run_deck(corner, "buffer.sp", vreg=vreg, vtia=vtia, vref=vref)
     run_deck(corner, "injector.sp", vin=vin, vin_low=vin - 0.05, vin_high=vin + 0.05)
 
-    # core stages in their own loop
-    core = _curves(corner, "core_ac.txt")
-    freq = core["frequency"]
-    v_in, stage1, stage2, tia_out = (core[name] for name in ("v(in)", "xtia.stage1", "xtia.stage2", "v(tia_out)"))
-    fits = [fit_inverting_pole(freq, ratio) for ratio in (stage1 / v_in, stage2 / stage1, tia_out / stage2)]
-
     # feedback network from the held core
     feedback = _curves(corner, "feedback_ac.txt")
     y_f = feedback["feedback"]
@@ -198,10 +200,17 @@ def characterise(corner):
     r_f = 1 / low.real
     c_f = capacitance(feedback["frequency"], y_f)
 
-    # input capacitance: what is left of the core's input admittance after the feedback current
-    y_f_core = on_grid(feedback["frequency"], y_f, freq)
-    y_core = 1 / v_in - 2j * math.pi * freq * (PHOTODIODE_F + INPUT_WIRE_F)
-    c_core = capacitance(freq, y_core - y_f_core * (1 - tia_out / v_in))
+    # open-loop stages, and the input admittance left after the feedback network
+    open_loop = _curves(corner, "open_ac.txt")
+    freq = open_loop["frequency"]
+    stage1, stage2, tia_out = (open_loop[name] for name in ("xtia.stage1", "xtia.stage2", "v(tia_out)"))
+    fits = [fit_inverting_pole(freq, ratio) for ratio in (stage1, stage2 / stage1, tia_out / stage2)]
+    y_f_open = on_grid(feedback["frequency"], y_f, freq)
+    c_core = capacitance(freq, -open_loop["i(vin)"] - y_f_open)
+
+    # output impedance of the third stage with the buffer on it
+    output = _curves(corner, "output_ac.txt")
+    output_ohm, output_pole = fit_pole(output["frequency"], output["v(tia_out)"])
 
     injector = _curves(corner, "injector_ac.txt")
     c_injector = capacitance(injector["frequency"], -injector["i(vin)"])
@@ -224,6 +233,7 @@ def characterise(corner):
         temp_c=corner.temp_c,
         stage_gain=tuple(gain for gain, _ in fits),
         stage_pole_hz=tuple(pole for _, pole in fits),
+        output_ohm=output_ohm, output_pole_hz=output_pole,
         r_f=r_f, c_f=c_f,
         c_in=PHOTODIODE_F + INPUT_WIRE_F + c_core + c_injector,
         buffer_gain=buffer_gain, buffer_pole_hz=buffer_pole,

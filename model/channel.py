@@ -19,8 +19,10 @@ class Parameters:
     """Everything the model needs, as taken from the block simulations at one corner."""
 
     temp_c: float
-    stage_gain: tuple        # |a1|, |a2|, |a3| at low frequency
+    stage_gain: tuple        # |a1|, |a2|, |a3| at low frequency, output unloaded by R_F and C_F
     stage_pole_hz: tuple     # f1, f2, f3
+    output_ohm: float        # amplifier's output resistance
+    output_pole_hz: float    # and the pole of its output impedance
     r_f: float
     c_f: float
     c_in: float              # photodiode, wiring, core input and injector
@@ -52,18 +54,33 @@ def feedback_admittance(freq, r_f, c_f):
     return 1 / r_f + 2j * math.pi * np.asarray(freq) * c_f
 
 
+def output_impedance(freq, p):
+    return p.output_ohm / (1 + 1j * np.asarray(freq) / p.output_pole_hz)
+
+
 def input_admittance(freq, p):
     """Everything at the TIA input to ground, plus the feedback network."""
     return 2j * math.pi * np.asarray(freq) * p.c_in + feedback_admittance(freq, p.r_f, p.c_f)
 
 
+def loaded_gain(freq, p):
+    """Amplifier gain from in to out once R_F and C_F load its output.
+
+    The amplifier is A with output impedance Z_o, and the feedback network also carries
+    the input forward: v_out = v_in (A + y_F Z_o) / (1 + y_F Z_o).
+    """
+    y_f = feedback_admittance(freq, p.r_f, p.c_f)
+    z_o = output_impedance(freq, p)
+    return (amplifier(freq, p) + y_f * z_o) / (1 + y_f * z_o)
+
+
 def core_transimpedance(freq, p):
     """Current into the TIA input to the TIA output.
 
-    At the input node, i = v_in (s C_in + y_F) - v_out y_F and v_out = A v_in, so
-    Z = A / (s C_in + y_F (1 - A)).
+    At the input node, i = v_in (s C_in + y_F) - v_out y_F, and v_out = A_L v_in with the
+    loaded gain, so Z = A_L / (s C_in + y_F (1 - A_L)).
     """
-    gain = amplifier(freq, p)
+    gain = loaded_gain(freq, p)
     y_f = feedback_admittance(freq, p.r_f, p.c_f)
     return gain / (2j * math.pi * np.asarray(freq) * p.c_in + y_f * (1 - gain))
 
@@ -78,20 +95,29 @@ def transimpedance(freq, p):
 
 
 def loop_gain(freq, p):
-    """Return ratio with the loop broken at the amplifier input: -A y_F / (s C_in + y_F)."""
-    y_f = feedback_admittance(freq, p.r_f, p.c_f)
-    return -amplifier(freq, p) * y_f / (2j * math.pi * np.asarray(freq) * p.c_in + y_f)
+    """Return ratio with the loop broken at the amplifier input.
+
+    The output drives Z_o, then Z_F into C_in: T = -A / (1 + s C_in (Z_F + Z_o)).
+    """
+    s_c = 2j * math.pi * np.asarray(freq) * p.c_in
+    z_f = 1 / feedback_admittance(freq, p.r_f, p.c_f)
+    return -amplifier(freq, p) / (1 + s_c * (z_f + output_impedance(freq, p)))
 
 
 def closed_loop_poles_hz(p):
-    """Roots of (1 - A + s C_in Z_F) times the stage and feedback denominators."""
-    tau_f = p.r_f * p.c_f
+    """Roots of s C_in (1 + y_F Z_o) + y_F (1 - A) over the common denominator.
+
+    With y_F = (1 + s tau_F) / R_F, Z_o = R_o / (1 + s / w_o) and A = -a0 / D(s), that is
+    s C_in (R_F (1 + s / w_o) + R_o (1 + s tau_F)) D + (1 + s tau_F)(1 + s / w_o)(D + a0).
+    """
     stages = np.poly1d([1.0])
     for pole in p.stage_pole_hz:
         stages = stages * np.poly1d([1 / (2 * math.pi * pole), 1.0])
-    feedback = np.poly1d([tau_f, 1.0])
+    feedback = np.poly1d([p.r_f * p.c_f, 1.0])
+    output = np.poly1d([1 / (2 * math.pi * p.output_pole_hz), 1.0])
     a0 = float(np.prod(p.stage_gain))
-    characteristic = stages * feedback + a0 * feedback + np.poly1d([p.c_in * p.r_f, 0.0]) * stages
+    input_side = np.poly1d([p.c_in, 0.0]) * (p.r_f * output + p.output_ohm * feedback) * stages
+    characteristic = input_side + feedback * output * (stages + a0)
     return np.roots(characteristic.coeffs) / (2 * math.pi)
 
 
@@ -166,14 +192,14 @@ def sensitivity(rms_noise, ber=BER_TARGET):
 
 # supply rejection
 
-def loaded(unloaded, output_impedance, load_admittance):
+def loaded(unloaded, regulator_impedance, load_admittance):
     """What the regulator puts on vreg (a supply transfer or a noise voltage) with the channel on it."""
-    return np.asarray(unloaded) / (1 + np.asarray(output_impedance) * np.asarray(load_admittance))
+    return np.asarray(unloaded) / (1 + np.asarray(regulator_impedance) * np.asarray(load_admittance))
 
 
-def rejection_db(supply_gain, output_impedance, load_admittance, vreg_to_output):
+def rejection_db(supply_gain, regulator_impedance, load_admittance, vreg_to_output):
     """Ripple rejection from vdd to the TIA output, dB."""
-    transfer = loaded(supply_gain, output_impedance, load_admittance) * np.asarray(vreg_to_output)
+    transfer = loaded(supply_gain, regulator_impedance, load_admittance) * np.asarray(vreg_to_output)
     return -20 * np.log10(np.abs(transfer))
 
 
@@ -190,8 +216,8 @@ def unit_current(p):
 
 def input_shift(p, current):
     """Drop of the TIA input when it takes a current: the closed loop's DC input resistance."""
-    a0 = float(np.prod(p.stage_gain))
-    return current * p.r_f / (1 + a0)
+    gain = loaded_gain(np.array([0.0]), p)[0].real
+    return current * p.r_f / (1 - gain)
 
 
 def injected_current(p, code):

@@ -9,7 +9,7 @@ from model import blocks, channel
 def one_pole_tia(**changes):
     """Flat amplifier of gain 9 with no C_F: Z = -9 R_F / (10 + s C_in R_F)."""
     values = dict(temp_c=27.0, stage_gain=(9.0, 1.0, 1.0), stage_pole_hz=(1e15, 1e15, 1e15),
-                  r_f=1e3, c_f=0.0, c_in=1e-12, buffer_gain=1.0, buffer_pole_hz=1e15,
+                  output_ohm=1e-9, output_pole_hz=1e15, r_f=1e3, c_f=0.0, c_in=1e-12, buffer_gain=1.0, buffer_pole_hz=1e15,
                   iref=5e-6, iref_source_ohm=20e6, viref=0.0, mirror_ratio=1.0, unit_output_ohm=1e30)
     values.update(changes)
     return channel.Parameters(**values)
@@ -29,6 +29,28 @@ def test_transimpedance_includes_the_buffer():
     p = one_pole_tia(buffer_gain=2.0)
     value = channel.transimpedance(np.array([1e3]), p)[0]
     assert value.real == pytest.approx(1800, rel=1e-6)
+
+
+def test_output_resistance_carries_the_input_current_when_the_amplifier_is_off():
+    # the current into in flows through R_F and then R_o to ground
+    p = one_pole_tia(stage_gain=(0.0, 1.0, 1.0), output_ohm=250.0, c_in=0.0)
+    assert channel.core_transimpedance(np.array([1e3]), p)[0].real == pytest.approx(250.0, rel=1e-6)
+
+
+def test_output_resistance_lowers_the_loop_gain():
+    p = one_pole_tia(output_ohm=1e3)
+    # the output drives R_F into C_in, which is open at low frequency, so the gain is 9 still
+    assert channel.loop_gain(np.array([1e3]), p)[0].real == pytest.approx(9.0, rel=1e-4)
+    freq = np.array([1e9])
+    assert abs(channel.loop_gain(freq, p)[0]) < abs(channel.loop_gain(freq, one_pole_tia())[0])
+
+
+def test_closed_loop_pole_with_output_resistance():
+    p = one_pole_tia(stage_pole_hz=(1e13, 1e13, 1e13), output_ohm=1e3)
+    poles = channel.closed_loop_poles_hz(p)
+    slowest = poles[np.argmin(np.abs(poles))]
+    # s C_in (R_F + R_o) + 1 + a0 = 0
+    assert slowest.real == pytest.approx(-10 / (2 * math.pi * 2e-9), rel=1e-3)
 
 
 def test_closed_loop_pole_of_the_one_pole_tia():

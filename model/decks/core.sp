@@ -1,12 +1,11 @@
-model: TIA core in its own loop, loaded by the buffer, and the channel's load on vreg
+model: TIA core in its own loop, its operating point, its transfer from vreg and the channel's load on vreg
 .include ${header}
 .include ${netlist}
 
-vreg vreg 0 dc ${vreg} ac 0
+vreg vreg 0 dc ${vreg} ac 1
 vhigh high 0 ${vdd}
 
-* main path with the photodiode and wire capacitance
-ipd 0 in dc 0 ac 1
+* main path with the photodiode's and the wire's capacitance
 cpd in 0 490f
 cw_in in 0 30f
 xtia in tia_out tia_out vreg 0 tia_core
@@ -14,7 +13,7 @@ cw_tia tia_out 0 5f
 xbuffer tia_out out vreg 0 tia_buffer
 cw_out out 0 10f
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcomparator 0 ref out dout high 0 comparator
 
 * threshold path, for its share of the vreg current; code 12 on the half-weight copy
@@ -38,10 +37,6 @@ let op_iload = i(vreg)
 echo "iload = $$&op_iload" >> core_op.txt
 set wr_singlescale
 set wr_vecnames
-ac dec 20 100k 10g
-wrdata core_ac.txt v(in) xtia.stage1 xtia.stage2 v(tia_out) v(out)
-alter @ipd[acmag] = 0
-alter @vreg[acmag] = 1
 ac dec 20 10k 10g
 wrdata core_vreg.txt v(tia_out) i(vreg)
 .endc

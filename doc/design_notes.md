@@ -123,7 +123,9 @@ The model (`model/`) is run by the command bench `model` at every corner. It sim
 
 **ngspice's noise plot names.** After an operating point and two AC runs, the noise spectrum was plot noise2, not noise1, and the deck failed to find it. The decks now go to the plot before the integrated noise with `setplot previous`.
 
-**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A 0.5 pF MIM on `out` in the channel top halves the buffer's pole. The model, at each corner in turn with the buffer's pole scaled, put the sensitivity under 4 uApp at fast for the cost of a few MHz of bandwidth at `fast_highrc`. On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is 3.76 uApp at fast, the bandwidth is 269.5 MHz at `fast_highrc` (it was 276.4), and `prbs` still makes no error, with worst margins of 46/37 mV at slow and 41/34 mV at `slow_lowrc`.
+**Stages fitted inside the loop.** The first cut fitted each inverter stage with one pole from its transfer inside the closed loop. At slow the model then gave 254 MHz of bandwidth where the whole channel gives 357 MHz, because the third stage's in-loop transfer also carries the current that the feedback network brings forward from the input, and the fit hid the core's peaking. The stages are now fitted with the core's input and feedback node held (no feedback current at the output), the third stage's output impedance is taken from its own AC run, and the model closes the loop with the feedback network loading that impedance. Its bandwidth is now within 5% of the transistors' at every corner, and its loop margin at `slow_lowrc` is 61.1 degrees against 59.9 from `tia_loop`.
+
+**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A MIM on `out` in the channel top lowers the buffer's pole. With 0.5 pF the first model gave 3.76 uApp, but the model with the output impedance gave 4.15, so the MIM is now 0.8 pF (20 by 20 um). On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is then 3.75 uApp at fast and the bandwidth 263.8 MHz at `fast_highrc` (it was 276.4 without the MIM) and 280.6 MHz at slow.
 
 ## Ripple at 10 MHz
 
