@@ -125,7 +125,7 @@ The model (`model/`) is run by the command bench `model` at every corner. It sim
 
 **Stages fitted inside the loop.** The first cut fitted each inverter stage with one pole from its transfer inside the closed loop. At slow the model then gave 254 MHz of bandwidth where the whole channel gives 357 MHz, because the third stage's in-loop transfer also carries the current that the feedback network brings forward from the input, and the fit hid the core's peaking. The stages are now fitted with the core's input and feedback node held (no feedback current at the output), the third stage's output impedance is taken from its own AC run, and the model closes the loop with the feedback network loading that impedance. Its bandwidth is now within 5% of the transistors' at every corner, and its loop margin at `slow_lowrc` is 61.1 degrees against 59.9 from `tia_loop`.
 
-**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A MIM on `out` in the channel top lowers the buffer's pole. With 0.5 pF the first model gave 3.76 uApp, but the model with the output impedance gave 4.15, so the MIM is now 0.8 pF (20 by 20 um). On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is then 3.75 uApp at fast and the bandwidth 263.8 MHz at `fast_highrc` (it was 276.4 without the MIM) and 280.6 MHz at slow.
+**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A MIM on `out` in the channel top lowers the buffer's pole. With 0.5 pF the first model gave 3.76 uApp, but the model with the output impedance gave 4.15, so the MIM is now 0.8 pF (20 by 20 um). On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is then 3.75 uApp at fast and the bandwidth 263.8 MHz at `fast_highrc` (it was 276.4 without the MIM) and 280.6 MHz at slow. The price is margin in the self-test at slow, where `prbs` gives a worst one and worst zero of 37.5 and 26.7 mV against 52 and 50 mV without the MIM (no error at any corner). That is 4.5 sigma of the decision's mismatch at slow, against the 6.5 sigma of the decision budget. We keep the MIM because sensitivity is what the channel delivers in use, while the decision margin serves only the test mode, and every binding row still holds. Without the MIM the model gives 5.25 uApp at fast, with 0.3 pF 4.52 uApp, and with 0.5 pF 4.15 uApp (`signoff sim signoff/kregfront.toml model --corner fast`).
 
 ## Ripple at 10 MHz
 
