@@ -436,7 +436,10 @@ def plot_prbs(runs):
     analog_axes.plot(nanoseconds, out[inside], label="out", linewidth=0.9)
     analog_axes.plot(nanoseconds, (difference + out)[inside], label="ref", linewidth=0.9)
     logic_axes.plot(nanoseconds, dout[inside], label="dout", linewidth=0.9)
-    logic_axes.plot(nanoseconds, sent[inside], label="bit3 (sent)", linewidth=0.7, linestyle="--")
+    # sent is the sum of the injector bits, so it is drawn as a logic level
+    supply = float(np.mean(vdd[-10:]))
+    logic_axes.plot(nanoseconds, supply * (sent[inside] > supply / 2), label="sent bit", linewidth=0.7,
+                    linestyle="--")
     for axes in (analog_axes, logic_axes):
         for edge in edges:
             axes.axvline(edge * 1e9, color="gray", linewidth=0.5, alpha=0.6)

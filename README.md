@@ -17,7 +17,7 @@ kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130.
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, ties the TIA's `fb` to its output, adds the 0.5 pF MIM on the replica output and carries the estimated loads of the wires between blocks. The TIA core and the buffer are also drawn in Magic (`layout/`), and every row that names them runs on their extracted netlists.
+Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, ties the TIA's `fb` to its output, adds the 0.5 pF MIM on the replica output and a 0.8 pF MIM on `out` that limits the noise bandwidth, and carries the estimated loads of the wires between blocks. The TIA core and the buffer are also drawn in Magic (`layout/`), and every row that names them runs on their extracted netlists.
 
 | Block | Ports | Supply | Circuit |
 |---|---|---|---|
@@ -42,12 +42,12 @@ Both are drawn by short Magic scripts that place the kit's own device generators
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The model's rows take their parameters from the same netlists. The worst corner is given. The whole datasheet, with minimum, typical and maximum over the corners and the main curves, is `doc/datasheet.md`.
+Every figure below comes from `signoff run signoff/kregfront.toml --release -j 5` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The model's rows take their parameters from the same netlists. The worst corner is given. The whole datasheet, with minimum, typical and maximum over the corners and the main curves, is `doc/datasheet.md`.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
 | Transimpedance | at least 60 dBOhm | 62.04 dBOhm | fast | extracted | met |
-| -3 dB bandwidth | at least 200 MHz | 269.5 MHz | fast_highrc | extracted | met |
+| -3 dB bandwidth | at least 200 MHz | 263.8 MHz | fast_highrc | extracted | met |
 | Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | 5.95 pA/rtHz | slow, 70 C | extracted | met |
 | Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | 38.19 dB | fast_highrc | extracted | met |
 | Injector against photodiode path | at most 1 dB | 0.065 dB | tt | extracted | met |
@@ -63,20 +63,20 @@ Every figure below comes from `signoff run signoff/kregfront.toml -j 8` at five 
 | TIA loop margin, main and replica | at least 45 deg | 59.9 deg | slow_lowrc | extracted | met |
 | LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.36 us | slow | extracted | met |
 | LDO start-up overshoot over 2 x vset | at most 70 mV | 0 mV | all | extracted | met |
-| Model against transistors, Z_T at 100 MHz | at most 1 dB | 0.185 dB | tt | model | met |
+| Model against transistors, Z_T at 100 MHz | at most 1 dB | 0.199 dB | tt | model | met |
 | Logic bench failures | 0 | 0 | | RTL in Icarus | met |
 | Logic outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
 | Flow setup slack, 5% derate | at least 0 ns | 0.162 ns | ss, 100 C, 1.60 V | routed | met |
 | Flow hold slack, 5% derate | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed | met |
 | Flow routing violations | 0 | 0 | | routed | met |
-| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | 3.76 uApp | fast | model | met |
+| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | 3.75 uApp | fast | model | met |
 | Ripple rejection at 10 MHz (stretch) | at least 20 dB | 11.81 dB | fast | extracted | missed |
 
 The start-up rows run the whole channel, so their TIA core and buffer are extracted too. The two flow slacks are timed on the routed self-test block at the kit's slow and fast Liberty corners, each alone, with parasitics extracted at that corner's RC.
 
 ### Model
 
-The Python model under `model/` is the command bench `model`. At each corner it simulates the blocks alone through `signoff`'s netlists (the TIA core in its loop and with its input held, the buffer, the regulator with the channel's load current and the injector), fits each inverter stage and the buffer with one pole, and takes R_F, C_F and the input capacitance from the core's admittances. From these it computes Z_T(f), the closed-loop poles and the loop margin, the input noise from R_F, the amplifier, the buffer and `vreg`, the supply rejection through the regulator's output impedance and the TIA's sensitivity to `vreg`, and the injector's error. Its Z_T at 100 MHz agrees with the whole channel on transistors within 0.19 dB at every corner. Its other figures are printed beside the transistors' (for example, noise 6.21 against 6.35 pA/rtHz at tt and 70 C, rejection at 100 kHz 46.6 against 46.6 dB at tt, `signoff sim signoff/kregfront.toml model noise psr --corner tt`). `make model-records` writes `doc/model_records.md`, the noise-limited error rate against input current and the injector's error at codes 1 to 15 at every corner.
+The Python model under `model/` is the command bench `model`. At each corner it simulates the blocks alone through `signoff`'s netlists (the TIA core in its loop and with its input held, the buffer, the regulator with the channel's load current and the injector), fits each inverter stage and the buffer with one pole, and takes R_F, C_F and the input capacitance from the core's admittances. From these it computes Z_T(f), the closed-loop poles and the loop margin, the input noise from R_F, the amplifier, the buffer and `vreg`, the supply rejection through the regulator's output impedance and the TIA's sensitivity to `vreg`, and the injector's error. Its Z_T at 100 MHz agrees with the whole channel on transistors within 0.2 dB at every corner, and its bandwidth within 5%. Its other figures are printed beside the transistors' (for example, noise 6.21 against 6.35 pA/rtHz at tt and 70 C from `signoff sim signoff/kregfront.toml model noise --corner tt --at temp=70`, and rejection at 100 kHz 46.6 dB at tt in both). `make model-records` writes `doc/model_records.md`, the noise-limited error rate against input current and the injector's error at codes 1 to 15 at every corner.
 
 ### Self-test logic
 
@@ -97,7 +97,7 @@ Each is a patch, applied by `signoff` to a copy of the project, that must turn a
 
 ### Records
 
-Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both were last run before the 0.5 pF band limit on `out` went in. That MIM lowers the bandwidth by 7 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but the two records themselves were not run again. `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`), which sets the tester's second code. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both records were last run before the 0.8 pF band limit on `out` went in, and were not run again. That MIM lowers the bandwidth by 13 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but it takes the self-test's worst zero at slow from 50 to 27 mV (design notes, Sensitivity at the fast corner). `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`), which sets the tester's second code. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 
 The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
 
@@ -105,7 +105,15 @@ Everything still open is in `signoff/pending`, which `make test` prints: the loa
 
 ### Release
 
-RELEASE_VERDICT
+`signoff run --release` was run on every configuration, and its last lines read:
+
+| Configuration | Verdict |
+|---|---|
+| `signoff/kregfront.toml` (`-j 5`, 21 minutes) | SIGNOFF PASS kregfront: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| `signoff/tia_core.toml` | SIGNOFF PASS tia_core: 6 passed; not applicable: lef, rebuilt, goals |
+| `signoff/tia_buffer.toml` | SIGNOFF PASS tia_buffer: 5 passed; not applicable: lef, rebuilt, goals, faults |
+
+The three passed items of the channel are the lock, every row of the specification at five corners, and the five planted faults. The stretch row at 10 MHz is printed as missed, and the pending list keeps it and the regulator's load-step aim, neither of which is a row that `signoff` judges.
 
 ## Running it
 

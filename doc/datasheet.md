@@ -58,13 +58,13 @@ In the rows marked extracted, the TIA core and the buffer are their extracted ne
 | Parameter | Min | Typ | Max | Limit | Unit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transimpedance at the buffer output, photodiode path, extracted TIA core and buffer | 62.04 | 63.96 | 64.96 | at least 60 | dBOhm | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
-| -3 dB bandwidth of the transimpedance, extracted TIA core and buffer | 269.5 | 382.3 | 481.2 | at least 200 | MHz | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
+| -3 dB bandwidth of the transimpedance, extracted TIA core and buffer | 263.8 | 349.1 | 444.2 | at least 200 | MHz | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | Input-referred noise current, power-averaged 1 to 200 MHz, .noise estimate, injector off |  |  | 5.952 | at most 10 | pA/rtHz | met | extracted | signoff run signoff/kregfront.toml, corner slow at 70 C |
 | Rejection of 1.8 V rail ripple at the TIA output at 100 kHz, 1.62 V supply | 38.19 | 44.48 | 44.48 | at least 30 | dB | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc at 1.62 V |
 | Transimpedance through the injector against the photodiode path, magnitude of the difference, untrimmed | 0.05689 | 0.06477 | 0.06477 | at most 1 | dB | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | Injector against photodiode path over mismatch, untrimmed | 0.0004004 |  | 0.2758 | at most 1 | dB | met | extracted | signoff run signoff/kregfront.toml, corner tt, 20 mismatch samples, worst sample 16 |
 | Errors over one PRBS-7 period at 250 Mb/s, 60 uApp from the injector, whole channel with extracted TIA core and buffer | 0 | 0 | 0 | at most 0 | bits | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
-| Supply power from the 1.8 V rail, injector off |  | 5.336 |  | at most 12 | mW | met | extracted | signoff run signoff/kregfront.toml, corner tt |
+| Supply power from the 1.8 V rail, injector off |  | 5.337 |  | at most 12 | mW | met | extracted | signoff run signoff/kregfront.toml, corner tt |
 | Errors over one PRBS-7 period at 250 Mb/s at the typical corner |  | 0 |  | at most 0 | bits | met | extracted | signoff run signoff/kregfront.toml, corner tt |
 | Wrong decisions of the replica-threshold comparator over mismatch, code 12, alternating bits | 0 |  | 0 | at most 0 | bits | met | extracted | signoff run signoff/kregfront.toml, corner tt, 20 mismatch samples, every sample equal |
 | LDO fast-loop phase margin at 0.1 mA load | 54.33 | 59.31 | 63.83 | at least 45 | deg | met | schematic | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
@@ -73,13 +73,13 @@ In the rows marked extracted, the TIA core and the buffer are their extracted ne
 | Shunt-feedback loop phase margin, worse of the TIA and its replica | 59.95 | 100.8 | 123 | at least 45 | deg | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | LDO output within 2% of its final value after a 1 us supply ramp from 0 V | 3.947 | 4.937 | 6.365 | at most 10 | us | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | LDO output overshoot above its final value during start-up | 0 | 0 | 0 | at most 70 | mV | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
-| Model against transistors, transimpedance at 100 MHz, magnitude of the difference | 0.05177 | 0.1852 | 0.1852 | at most 1 | dB | met | model | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
+| Model against transistors, transimpedance at 100 MHz, magnitude of the difference | 0.1421 | 0.199 | 0.199 | at most 1 | dB | met | model | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | Failed checks of the self-test block's bench around its model |  | 0 |  | at most 0 |  | met | RTL | signoff run signoff/kregfront.toml, corner tt |
 | Outputs unknown after reset in Icarus |  | 0 |  | at most 0 |  | met | RTL | signoff run signoff/kregfront.toml, corner tt |
 | Worst setup slack of the routed self-test block, slow and fast corners, 5% derate |  | 0.1619 |  | at least 0 | ns | met | routed netlist | signoff run signoff/kregfront.toml, corner tt |
 | Worst hold slack of the routed self-test block, slow and fast corners, 5% derate |  | 0.061 |  | at least 0 | ns | met | routed netlist | signoff run signoff/kregfront.toml, corner tt |
 | Routing rule violations of the self-test block |  | 0 |  | at most 0 |  | met | routed netlist | signoff run signoff/kregfront.toml, corner tt |
-| Sensitivity for a bit error rate of 1e-12, model, TIA and buffer noise alone | 1.92 | 2.791 | 3.761 | at most 4 (stretch) | uApp | met | model | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
+| Sensitivity for a bit error rate of 1e-12, model, TIA and buffer noise alone | 2.135 | 2.802 | 3.749 | at most 4 (stretch) | uApp | met | model | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | Rejection of 1.8 V rail ripple at the TIA output at 10 MHz | 11.81 | 12.13 | 13.79 | at least 20 (stretch) | dB | missed | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | LDO fast-loop gain at 100 Hz with 0.1 mA load, so that its phase margin belongs to a loop with gain | 417 | 1010 | 1010 | at least 10 (own row) | V/V | met | schematic | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 
@@ -89,11 +89,11 @@ The Python model (`model/`) takes its parameters from block simulations at each 
 
 | Corner | Z_T (dBOhm), model / transistors | Bandwidth (MHz), model / transistors | Z_T at 100 MHz (dBOhm), model / transistors | Error at 100 MHz (dB) | Loop margin (deg) | Noise (pA/rtHz) | Rejection at 100 kHz (dB) | Rejection at 10 MHz (dB) | Injector error (dB) | Sensitivity (uApp) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 63.93 / 63.96 | 377.4 / 382.3 | 63.69 / 63.5 | 0.185 | 105 | 6.05 | 46.6 | 12 | 0.0624 | 2.79 |
-| slow | 64.9 / 64.96 | 254.5 / 357.3 | 64.39 / 64.49 | 0.095 | 93.4 | 6.45 | 40.8 | 13.4 | 0.0662 | 1.92 |
-| fast | 62.02 / 62.04 | 430.5 / 421.9 | 61.81 / 61.65 | 0.156 | 117 | 7.31 | 45.5 | 11.8 | 0.0579 | 3.76 |
-| slow_lowrc | 62.03 / 62.07 | 360.3 / 481.2 | 61.85 / 61.9 | 0.0518 | 91.6 | 8.13 | 41.4 | 11.9 | 0.0662 | 2.68 |
-| fast_highrc | 64.59 / 64.62 | 278 / 269.5 | 64.08 / 63.94 | 0.137 | 124 | 5.77 | 42 | 12.1 | 0.058 | 2.62 |
+| tt | 63.93 / 63.96 | 359.7 / 349.1 | 63.66 / 63.46 | 0.199 | 101 | 6.05 | 46.6 | 12 | 0.0624 | 2.8 |
+| slow | 64.9 / 64.96 | 274.9 / 280.6 | 64.3 / 64.15 | 0.146 | 71.3 | 6.4 | 40.8 | 13.4 | 0.0662 | 2.13 |
+| fast | 62.02 / 62.04 | 421.5 / 408.3 | 61.8 / 61.64 | 0.163 | 114 | 7.3 | 45.5 | 11.8 | 0.0579 | 3.75 |
+| slow_lowrc | 62.03 / 62.07 | 423.4 / 444.2 | 61.85 / 61.67 | 0.181 | 61.1 | 8.06 | 41.4 | 11.9 | 0.0662 | 3.14 |
+| fast_highrc | 64.59 / 64.62 | 273.3 / 263.8 | 64.07 / 63.92 | 0.142 | 123 | 5.77 | 42 | 12.1 | 0.058 | 2.59 |
 
 ## Regulator load step
 
