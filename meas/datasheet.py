@@ -272,6 +272,30 @@ def model_table(run, corners):
     return "\n".join(lines)
 
 
+# self-test at code 12
+
+SELFTEST_FIGURES = [
+    ("errors", "Errors", "{:.0f}"),
+    ("decisions", "Decisions", "{:.0f}"),
+    ("worst_one_mv", "Worst one (mV)", "{:.1f}"),
+    ("worst_zero_mv", "Worst zero (mV)", "{:.1f}"),
+    ("glitch_rise_mv", "Glitch at a rising bit (mV)", "{:.1f}"),
+]
+
+
+def selftest_table(run, corners):
+    """PRBS figures at each corner: the count and the margins of out against ref at the sampling instants."""
+    lines = ["| Corner | " + " | ".join(title for _, title, _ in SELFTEST_FIGURES) + " |",
+             "|---" * (len(SELFTEST_FIGURES) + 1) + "|"]
+    for corner in corners:
+        found = records.run_figures(os.path.join(run, "spec", "prbs", corner))
+        missing = [name for name, _, _ in SELFTEST_FIGURES if name not in found]
+        if missing:
+            raise MeasureError(f"the prbs run at {corner} has no {', '.join(missing)}")
+        lines.append(f"| {corner} | " + " | ".join(form.format(found[name]) for name, _, form in SELFTEST_FIGURES) + " |")
+    return "\n".join(lines)
+
+
 # load steps
 
 def step_table(step_folder, corners):
@@ -524,6 +548,7 @@ def build(config_path, run, step_folder, template_path, command):
         "electrical": electrical_table(config, values, command),
         "load_step": step_table(step_folder, config.corners),
         "model": model_table(run, config.corners),
+        "selftest": selftest_table(run, config.corners),
     }
     try:
         with open(template_path) as handle:

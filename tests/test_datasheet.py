@@ -192,3 +192,14 @@ def test_model_table_refuses_a_missing_figure(tmp_path):
         datasheet.model_table(str(run), ["tt"])
     with pytest.raises(MeasureError):
         datasheet.model_table(str(run), ["slow"])
+
+
+def test_selftest_table_reads_each_corner(tmp_path):
+    folder = tmp_path / "spec" / "prbs" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("errors = 0\ndecisions = 134\nworst_one_mv = 53.0\nworst_zero_mv = 45.1\n"
+                                     "glitch_rise_mv = 1.1\n")
+    assert "| tt | 0 | 134 | 53.0 | 45.1 | 1.1 |" in datasheet.selftest_table(str(tmp_path), ["tt"])
+    (folder / "post.log").write_text("errors = 0\n")
+    with pytest.raises(MeasureError):
+        datasheet.selftest_table(str(tmp_path), ["tt"])

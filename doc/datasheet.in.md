@@ -56,6 +56,12 @@ In the rows marked extracted, the TIA core and the buffer are their extracted ne
 
 <!-- datasheet: electrical -->
 
+## Self-test
+
+`selftest` sends one PRBS-7 period at 250 Mb/s with code 12 (60 uApp) through the whole channel, and the comparator decides each bit at a rising edge of `clk_cmp`. The margins are `ref` less `out` for a sent one and `out` less `ref` for a sent zero at those instants, on transistors with the TIA core and buffer extracted and without mismatch. Over 20 mismatch samples of the decision testbench at tt the worst margin is 34.1 mV.
+
+<!-- datasheet: selftest -->
+
 ## Model
 
 The Python model (`model/`) takes its parameters from block simulations at each corner: the TIA core in its own loop and with its input held, the buffer, the regulator with the channel's load current, and the injector. The TIA core and the buffer are their extracted netlists. Its transimpedance is compared with the whole channel on transistors, and its other figures are its own, at each corner's own supply and temperature (so its noise and rejection are not at the conditions of the rows above). Sensitivity is twice Q at 1e-12 (7.03) times the rms input noise of the TIA and the buffer alone over the channel's own noise bandwidth.

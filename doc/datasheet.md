@@ -83,6 +83,18 @@ In the rows marked extracted, the TIA core and the buffer are their extracted ne
 | Rejection of 1.8 V rail ripple at the TIA output at 10 MHz | 11.81 | 12.13 | 13.79 | at least 20 (stretch) | dB | missed | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | LDO fast-loop gain at 100 Hz with 0.1 mA load, so that its phase margin belongs to a loop with gain | 417 | 1010 | 1010 | at least 10 (own row) | V/V | met | schematic | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 
+## Self-test
+
+`selftest` sends one PRBS-7 period at 250 Mb/s with code 12 (60 uApp) through the whole channel, and the comparator decides each bit at a rising edge of `clk_cmp`. The margins are `ref` less `out` for a sent one and `out` less `ref` for a sent zero at those instants, on transistors with the TIA core and buffer extracted and without mismatch. Over 20 mismatch samples of the decision testbench at tt the worst margin is 34.1 mV.
+
+| Corner | Errors | Decisions | Worst one (mV) | Worst zero (mV) | Glitch at a rising bit (mV) |
+|---|---|---|---|---|---|
+| tt | 0 | 134 | 53.0 | 45.1 | 1.1 |
+| slow | 0 | 134 | 37.5 | 26.7 | 4.5 |
+| fast | 0 | 134 | 42.6 | 34.3 | 0.6 |
+| slow_lowrc | 0 | 134 | 41.1 | 33.9 | 6.5 |
+| fast_highrc | 0 | 134 | 54.3 | 45.5 | 0.8 |
+
 ## Model
 
 The Python model (`model/`) takes its parameters from block simulations at each corner: the TIA core in its own loop and with its input held, the buffer, the regulator with the channel's load current, and the injector. The TIA core and the buffer are their extracted netlists. Its transimpedance is compared with the whole channel on transistors, and its other figures are its own, at each corner's own supply and temperature (so its noise and rejection are not at the conditions of the rows above). Sensitivity is twice Q at 1e-12 (7.03) times the rms input noise of the TIA and the buffer alone over the channel's own noise bandwidth.
