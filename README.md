@@ -97,7 +97,7 @@ Each is a patch, applied by `signoff` to a copy of the project, that must turn a
 
 ### Records
 
-Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both records were last run before the 0.8 pF band limit on `out` went in, and were not run again. That MIM lowers the bandwidth by 13 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but it takes the self-test's worst zero at slow from 50 to 27 mV (design notes, Sensitivity at the fast corner). `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`), which sets the tester's second code. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both records were last run before the 0.8 pF band limit on `out` went in, and were not run again. That MIM lowers the bandwidth by 13 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but it takes the self-test's worst zero at slow from 50 to 27 mV (design notes, Sensitivity at the fast corner). `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`). Even code 1 (5 uApp) makes no error at any corner without mismatch, with a worst margin of 0.9 mV at fast, so the tester's second code is code 1, recorded only. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 
 The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
 
