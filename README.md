@@ -133,7 +133,7 @@ make datasheet  # doc/datasheet.md and its plots from the last signoff run
 
 Both `make` and `make test` install the Python packages they need (`requirements.txt`) and check for their tools first. `.ci/run` also installs `make` from Debian's packages and then runs `make test`.
 
-The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, Magic (for the layout and its extraction), KLayout (for the pictures only), the SKY130 kit under `PDK_ROOT`, Python 3 and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay on the pending list, the run of `signoff/kregfront.toml` ends SIGNOFF OPEN. The drawn blocks' own configurations, `signoff/tia_core.toml` and `signoff/tia_buffer.toml`, end SIGNOFF PASS, and the core's configuration also plants a layout fault (the PMOS well strapped to `vreg`), which its LVS must catch.
+The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, Magic (for the layout and its extraction), KLayout (for the pictures only), OpenROAD with Yosys and the stock flow scripts under `FLOW_HOME` (for `selftest`), the SKY130 kit under `PDK_ROOT`, Python 3 (matplotlib for the datasheet's plots) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/kregfront.toml` ends SIGNOFF PASS, with the two rows of the pending list printed beside it, and so do the drawn blocks' own configurations, `signoff/tia_core.toml` and `signoff/tia_buffer.toml`, and the core's configuration also plants a layout fault (the PMOS well strapped to `vreg`), which its LVS must catch.
 
 ## Layout of the repository
 
