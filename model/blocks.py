@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from meas.figures import MeasureError, read_wrdata
+from meas.figures import _need, read_wrdata
 from model.channel import ModelError, Parameters
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
@@ -106,13 +106,6 @@ def read_values(path):
 
 def _curves(corner, name):
     return read_wrdata(os.path.join(corner.folder, name))
-
-
-def _need(values, *names):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"missing {missing}; have {sorted(values)}")
-    return [values[name] for name in names]
 
 
 # fits
@@ -271,5 +264,3 @@ def channel_transimpedance(corner):
     data = _curves(corner, "channel_ac.txt")
     return data["frequency"], data["v(out)"]
 
-
-__all__ = ["Corner", "corner_from_environment", "characterise", "channel_transimpedance", "MeasureError"]

@@ -149,17 +149,19 @@ def vreg_to_out(freq, p, vreg_to_tia, vreg_to_buffer):
     return np.asarray(vreg_to_buffer) + buffer(freq, p) * np.asarray(vreg_to_tia)
 
 
+def response_shape(freq, p, reference_hz=1e6):
+    """|Z_T(f)| over its low-frequency value."""
+    return np.abs(transimpedance(np.asarray(freq, dtype=float), p)) / abs(transimpedance(np.array([reference_hz]), p)[0])
+
+
 def rms_input_noise(freq, p, density, reference_hz=1e6):
     """Input noise current, rms, over the channel's own noise bandwidth."""
-    freq = np.asarray(freq, dtype=float)
-    shape = np.abs(transimpedance(freq, p)) / abs(transimpedance(np.array([reference_hz]), p)[0])
-    return math.sqrt(np.trapezoid((np.asarray(density) * shape) ** 2, freq))
+    shape = response_shape(freq, p, reference_hz)
+    return math.sqrt(np.trapezoid((np.asarray(density) * shape) ** 2, np.asarray(freq, dtype=float)))
 
 
 def noise_bandwidth_hz(freq, p, reference_hz=1e6):
-    freq = np.asarray(freq, dtype=float)
-    shape = np.abs(transimpedance(freq, p)) / abs(transimpedance(np.array([reference_hz]), p)[0])
-    return float(np.trapezoid(shape ** 2, freq))
+    return float(np.trapezoid(response_shape(freq, p, reference_hz) ** 2, np.asarray(freq, dtype=float)))
 
 
 def q_function(x):
