@@ -283,15 +283,24 @@ SELFTEST_FIGURES = [
 ]
 
 
+def bench_figures(run, bench, corner, names):
+    """The named figures that one run of a bench printed, every one of them."""
+    folder = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"no {bench} run at {corner} in {run}")
+    found = records.run_figures(folder)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{folder}: no {', '.join(missing)}")
+    return found
+
+
 def selftest_table(run, corners):
     """PRBS figures at each corner: the count and the margins of out against ref at the sampling instants."""
     lines = ["| Corner | " + " | ".join(title for _, title, _ in SELFTEST_FIGURES) + " |",
              "|---" * (len(SELFTEST_FIGURES) + 1) + "|"]
     for corner in corners:
-        found = records.run_figures(os.path.join(run, "spec", "prbs", corner))
-        missing = [name for name, _, _ in SELFTEST_FIGURES if name not in found]
-        if missing:
-            raise MeasureError(f"the prbs run at {corner} has no {', '.join(missing)}")
+        found = bench_figures(run, "prbs", corner, [name for name, _, _ in SELFTEST_FIGURES])
         lines.append(f"| {corner} | " + " | ".join(form.format(found[name]) for name, _, form in SELFTEST_FIGURES) + " |")
     return "\n".join(lines)
 
@@ -302,13 +311,7 @@ def step_table(step_folder, corners):
     lines = ["| Corner | " + " | ".join(title for _, title in STEP_FIGURES) + " |",
              "|---" * (len(STEP_FIGURES) + 1) + "|"]
     for corner in corners:
-        folder = os.path.join(step_folder, "spec", "ldo_step", corner)
-        if not os.path.isdir(folder):
-            raise MeasureError(f"no ldo_step run at {corner} in {step_folder}")
-        found = records.run_figures(folder)
-        missing = [name for name, _ in STEP_FIGURES if name not in found]
-        if missing:
-            raise MeasureError(f"{folder}: no {', '.join(missing)}")
+        found = bench_figures(step_folder, "ldo_step", corner, [name for name, _ in STEP_FIGURES])
         lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.3g}" for name, _ in STEP_FIGURES) + " |")
     return "\n".join(lines)
 
