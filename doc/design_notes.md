@@ -113,13 +113,13 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Removal on `rst_n`.** In one trial, a single buf_4 drove `rst_n` into all 36 flip-flops, and its 0.5 to 0.63 ns slew raised the removal time to 0.8 ns, which the flow's hold repair gave up on (RSZ-0064). A fanout limit of 10 in the SDC gives `rst_n` a buffer tree. Removal now has 0.23 ns at slow and 0.11 ns at fast. The `-noabc` run also passed without the limit, so we keep it only as margin.
 
-The margins are thin (0.16 ns of setup at slow, 0.06 ns of hold at fast), and they were exactly the same on 2 and 4 cores.
+The margins are thin (0.16 ns of setup at slow, 0.06 ns of hold at fast, from `signoff sim signoff/kregfront.toml flow` on the routed block with parasitics extracted at each corner's RC), and they were exactly the same on 2 and 4 cores.
 
 ## Model
 
 The model (`model/`) is run by the command bench `model` at every corner. It simulates the blocks through `signoff`'s header and netlist (the TIA core in its own loop and with its input held, the buffer, the regulator with the channel's load current, and the injector), fits each inverter stage and the buffer with one pole, and compares its transimpedance at 100 MHz with the whole channel on transistors.
 
-**Regulator noise counted twice over.** The first cut gave 7.8 pA/rtHz of input noise at tt and 70 C, where the transistor `noise` bench gives 6.35. Two things were missing. The regulator's output noise was taken with an ideal load, and it is divided by 1 + Z_out Y_load once the channel loads `vreg`. Also, `vreg` reaches `out` through the buffer directly as well as through the TIA core, and the two paths partly cancel, because the buffer inverts what the core passes on. With the buffer's own `vreg` transfer in the model, it gives 6.21 pA/rtHz.
+**Regulator noise counted twice over.** The first cut gave 7.8 pA/rtHz of input noise at tt and 70 C, where the `noise` bench gives 6.35 (`signoff sim signoff/kregfront.toml model noise --corner tt --at temp=70`, extracted TIA core and buffer). Two things were missing. The regulator's output noise was taken with an ideal load, and it is divided by 1 + Z_out Y_load once the channel loads `vreg`. Also, `vreg` reaches `out` through the buffer directly as well as through the TIA core, and the two paths partly cancel, because the buffer inverts what the core passes on. With the buffer's own `vreg` transfer in the model, it gives 6.21 pA/rtHz.
 
 **ngspice's noise plot names.** After an operating point and two AC runs, the noise spectrum was plot noise2, not noise1, and the deck failed to find it. The decks now go to the plot before the integrated noise with `setplot previous`.
 
@@ -142,7 +142,7 @@ None reaches 20 dB, and the one that helps gives up the load step and the margin
 
 ## Planted faults
 
-Each fault is a patch that `signoff` applies to a copy of the project.
+Each fault is a patch that `signoff` applies to a copy of the project. The figures without a fault come from `signoff run signoff/kregfront.toml --release` (schematic regulator, extracted TIA core and buffer, model on the same netlists). Those with a fault come from the same run's fault items, and for the injector fault from `signoff sim signoff/kregfront.toml injector model --corner tt` on a patched copy, and for the regulator's CF from `signoff sim signoff/kregfront.toml ldo_loop` at every corner on a patched copy.
 
 | Fault | Slip | Caught by | Figure without and with it |
 |---|---|---|---|
