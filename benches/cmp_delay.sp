@@ -20,7 +20,7 @@ rsn srcn inn 2k
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-xdut clk inp inn dout vdut 0 comparator
+xdut clk inp inn dout vdut vdut 0 comparator
 cload dout 0 5f
 
 .save v(clk) v(dout) v(inp) v(inn) i(vdut) v(xdut.outp) v(xdut.outn) v(xdut.ap) v(xdut.an) v(xdut.ptail)

@@ -4,7 +4,7 @@ kregfront replica-threshold decisions, code 12, alternating bits
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bits_drive bits_drive zero zero high high zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bits_drive bits_drive zero zero high high zero zero high fixture
 
 * 250 Mb/s 1010 pattern on bits 3 and 2, comparator clocked 3.0 ns behind each bit
 vbits bits_drive 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)

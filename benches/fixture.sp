@@ -1,5 +1,5 @@
 * channel with its bench sources, loads and logic drivers
-.subckt fixture vdd vlogic in out ref clk_cmp dout clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive
+.subckt fixture vdd vlogic in out ref clk_cmp dout clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive
 
 * set point 0.70 V through the bandgap's impedance
 vvset vset_source 0 0.7
@@ -15,7 +15,7 @@ ciref iref 0 2p
 cpd in 0 490f
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-xchannel vdd 0 vset iref in out ref clk_cmp dout bit3 bit2 bit1 bit0 code3 code2 code1 code0 kregfront
+xchannel vdd 0 vset iref in out ref clk_cmp dout bit3 bit2 bit1 bit0 code3 code2 code1 code0 test kregfront
 
 * kit inverter pairs give every logic input real edges
 xclk_a clk_drive 0 0 vlogic vlogic clk_b sky130_fd_sc_hd__inv_1
@@ -36,4 +36,6 @@ xcode1_a code1_drive 0 0 vlogic vlogic code1_b sky130_fd_sc_hd__inv_1
 xcode1_b code1_b 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_1
 xcode0_a code0_drive 0 0 vlogic vlogic code0_b sky130_fd_sc_hd__inv_1
 xcode0_b code0_b 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_1
+xtest_a test_drive 0 0 vlogic vlogic test_b sky130_fd_sc_hd__inv_1
+xtest_b test_b 0 0 vlogic vlogic test sky130_fd_sc_hd__inv_1
 .ends

@@ -6,7 +6,7 @@ kregfront switching glitch of the injector against a photodiode step, code 12
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout zero bits_drive bits_drive zero zero high high zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout zero bits_drive bits_drive zero zero high high zero zero high fixture
 
 * comparator idle, so no kickback lands on out
 vhigh high 0 {vdd}

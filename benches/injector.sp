@@ -4,7 +4,7 @@ kregfront transimpedance through the injector against the photodiode path
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout zero bits_drive bits_drive zero zero high high zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout zero bits_drive bits_drive zero zero high high zero zero high fixture
 
 * photodiode current out of in, and code 12 on bits 3 and 2
 ipd in 0 dc 0

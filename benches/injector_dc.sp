@@ -41,7 +41,7 @@ xhc0 c0n 0 0 vdig vdig code0 sky130_fd_sc_hd__inv_1
 vinn in 0 dc {vin} ac 1
 vrin rin 0 dc {vin}
 
-xdut iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdut 0 injector
+xdut iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdut vdut 0 injector
 
 .save v(vdig) v(in) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3) v(bit3) i(vdut) v(xdut.dump) v(xdut.dump_gate)
 

@@ -4,7 +4,7 @@ kregfront LDO start-up, 1 us supply ramp from 0 V, vset present from t = 0
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vlogic vlogic 0 pwl(0 0 1u {vdd})
-xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero vlogic vlogic zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero vlogic vlogic zero zero zero fixture
 vzero zero 0 0
 
 .control

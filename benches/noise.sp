@@ -4,7 +4,7 @@ kregfront input-referred noise current, injector off
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero high high zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero high high zero zero zero fixture
 ipd in 0 dc 0 ac 1
 vhigh high 0 {vdd}
 vzero zero 0 0

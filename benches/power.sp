@@ -4,7 +4,7 @@ kregfront supply power, injector off, comparator clocked at 250 MHz
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive zero zero zero zero zero zero zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive zero zero zero zero zero zero zero zero zero fixture
 vclk_cmp clk_cmp_drive 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 vzero zero 0 0
 

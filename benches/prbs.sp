@@ -4,7 +4,7 @@ kregfront PRBS-7 self-test, 250 Mb/s, code 12, whole channel
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive fixture
+xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive vlogic fixture
 
 * logic clock, and the comparator clock 3.0 ns behind it
 vclk clk_drive 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)

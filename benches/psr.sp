@@ -4,7 +4,7 @@ kregfront rejection of vdd ripple at the TIA output
 
 vdd vdd 0 dc {vdd} ac 1
 vlogic vlogic 0 {vdd}
-xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero high high zero zero fixture
+xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero high high zero zero zero fixture
 vhigh high 0 {vdd}
 vzero zero 0 0
 

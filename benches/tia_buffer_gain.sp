@@ -12,7 +12,7 @@ riref iref 0 20meg
 ciref iref 0 2p
 
 xldo vdd vset vreg 0 ldo
-xinjector iref 0 0 0 0 0 0 0 0 in vdd vdd 0 injector
+xinjector iref 0 0 0 0 0 0 0 0 in vdd 0 vdd 0 injector
 
 cpd in 0 490f
 cw_in in 0 30f

@@ -13,7 +13,7 @@ ciref iref 0 2p
 
 xldo vdd vset vreg 0 ldo
 * every bit and code low, so the injector only loads in with its off switches
-xinjector iref 0 0 0 0 0 0 0 0 in vdd vdd 0 injector
+xinjector iref 0 0 0 0 0 0 0 0 in vdd 0 vdd 0 injector
 
 * photodiode and the wiring up to the core
 cpd in 0 490f

@@ -10,12 +10,12 @@ ciref iref 0 2p
 vhigh high 0 {vdd}
 
 xldo vdd vset vreg 0 ldo
-xinjector iref 0 0 0 0 high high 0 0 in rin vdd 0 injector
+xinjector iref 0 0 0 0 high high 0 0 in rin high vdd 0 injector
 
 * closed-loop references on their own regulator, to compare operating points
 xreference_ldo vdd vset reference_reg 0 ldo
 xreference_tia reference_in reference_out reference_out reference_reg 0 tia_core
-xreference_replica reference_rin reference_rout reference_rout reference_reg 0 tia_replica
+xreference_replica reference_rin reference_rout reference_rout high reference_reg 0 tia_replica
 creference_in reference_in 0 560f
 
 * main loop, broken between out and fb
@@ -29,10 +29,10 @@ xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica loop, broken the same way
 cw_rin rin 0 10f
-xreplica rin ramp_out rfeedback vreg 0 tia_replica
+xreplica rin ramp_out rfeedback high vreg 0 tia_replica
 vrbreak rfeedback ramp_out dc 0 ac 0
 irinject 0 rfeedback dc 0 ac 0
-xrbuffer ramp_out ref vreg 0 buffer_replica
+xrbuffer ramp_out ref high vreg 0 buffer_replica
 xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .control

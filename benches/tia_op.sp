@@ -5,6 +5,7 @@ vtia vtia 0 1.40
 vbuffer vbuffer 0 1.40
 vreplica vreplica 0 1.40
 vrbuffer vrbuffer 0 1.40
+vtest vtest 0 {vdd}
 
 * main path
 cpd in 0 490f
@@ -17,8 +18,8 @@ xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 * replica path
 crinjector rin 0 40f
 irsink rin 0 dc 0
-xreplica rin rtia rtia vreplica 0 tia_replica
-xrbuffer rtia rout vrbuffer 0 buffer_replica
+xreplica rin rtia rtia vtest vreplica 0 tia_replica
+xrbuffer rtia rout vtest vrbuffer 0 buffer_replica
 xcrload rout 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control

@@ -1,8 +1,10 @@
 * StrongARM comparator with static PMOS preamp and SR latch
-.subckt comparator clk inp inn dout vdd vss
+.subckt comparator clk inp inn dout test vdd vss
 
-* preamp bias, about 5 uA
-xrb pbias vss vss sky130_fd_pr__res_high_po w=0.5 l=290
+* preamp bias, about 5 uA, off outside test mode
+xrb pbias bfoot vss sky130_fd_pr__res_high_po w=0.5 l=290
+xbon bfoot test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboff pbias test vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; tail fully off
 xmb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamp tail, 16 x bias

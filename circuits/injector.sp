@@ -1,9 +1,15 @@
 * 4-bit test-current injector, cascoded NMOS sinks with steering pairs
-.subckt injector iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdd vss
+.subckt injector iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin test vdd vss
 
 * reference, low-voltage cascode, 2 um fingers everywhere
 xmr0 rs iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmc0 iref vcas rs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* power-down outside test mode
+* Pulling iref to ground turns every sink, the cascode bias and the dump loop off.
+xtestp testn test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestn testn test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff iref testn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias, 5 uA
 xmb pb iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16

@@ -10,7 +10,7 @@ cw_out out 0 10f
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 vref ref 0 dc ${vref}
-xcomparator 0 ref out dout high 0 comparator
+xcomparator 0 ref out dout 0 high 0 comparator
 
 .control
 set wr_singlescale

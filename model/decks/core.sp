@@ -14,13 +14,13 @@ xbuffer tia_out out vreg 0 tia_buffer
 cw_out out 0 10f
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcomparator 0 ref out dout high 0 comparator
+xcomparator 0 ref out dout 0 high 0 comparator
 
 * threshold path, for its share of the vreg current; code 12 on the half-weight copy
 irin rin 0 30u
 cw_rin rin 0 10f
-xreplica rin replica_out replica_out vreg 0 tia_replica
-xreplica_buffer replica_out ref vreg 0 buffer_replica
+xreplica rin replica_out replica_out 0 vreg 0 tia_replica
+xreplica_buffer replica_out ref 0 vreg 0 buffer_replica
 xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .control

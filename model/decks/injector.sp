@@ -11,7 +11,7 @@ vrin rin 0 dc ${vin}
 vb3 b3 0 dc 0
 vb2 b2 0 dc 0
 vb0 b0 0 dc 0
-xinjector iref b3 b2 0 b0 0 0 0 0 in rin vdd 0 injector
+xinjector iref b3 b2 0 b0 0 0 0 0 in rin vdd vdd 0 injector
 
 .control
 set wr_singlescale
