@@ -1,4 +1,4 @@
-kregfront LDO loop gains, fast and slow loops at 0.1 mA and 5 mA, fast loop at 8 mA
+kregfront LDO loop gains, fast and slow loops at 0.1 mA and 5 mA, fast loop at 8 mA and on the channel
 
 vdd vdd 0 {vdd}
 vvset vset_source 0 0.7
@@ -37,14 +37,35 @@ im mreg 0 8m
 vmf mvg_gate mvg dc 0 ac 0
 imf 0 mvg_gate dc 0 ac 0
 
+* the channel's own load in test mode: core, buffer and both replicas, wires on vreg
+xccore vdd vset creg 0 cctl cf cvg ldo_core
+xcfollower cf cctl creg ldo_follower
+xcpass creg cvg_gate vdd ldo_pass
+vcf cvg_gate cvg dc 0 ac 0
+icf 0 cvg_gate dc 0 ac 0
+vcload creg crail 0
+vhigh high 0 {vdd}
+ccin cin 0 520f
+xctia cin ctia ctia crail 0 tia_core
+xcbuffer ctia cout crail 0 tia_buffer
+xcpost cout 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+crin crin 0 10f
+xcreplica crin crtia crtia high crail 0 tia_replica
+xcrbuffer crtia cref high crail 0 buffer_replica
+xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+ccw creg 0 20f
+
 .control
-save reference lreg hreg mreg lvg lvg_gate lctl lctl_gate hvg hvg_gate hctl hctl_gate mvg mvg_gate
+save reference lreg hreg mreg creg cvg cvg_gate i(vcf) i(vcload) lvg lvg_gate lctl lctl_gate hvg hvg_gate hctl hctl_gate mvg mvg_gate
 + i(vlf) i(vls) i(vhf) i(vhs) i(vmf)
 set wr_singlescale
 set wr_vecnames
 
 op
-print v(reference) v(hreg) v(lreg) v(mreg)
+print v(reference) v(hreg) v(lreg) v(mreg) v(creg)
+let load = i(vcload) * 1e3
+echo "i_channel_ma = $&load"
+
 
 * each loop: voltage run, then current run
 alter @vlf[acmag] = 1
@@ -88,6 +109,20 @@ let va = {$voltage_run}.va
 let vb = {$voltage_run}.vb
 wrdata ldo_fast_8ma.txt va vb ia
 alter @imf[acmag] = 0
+
+alter @vcf[acmag] = 1
+ac dec 20 100 1g
+let va = v(cvg)
+let vb = v(cvg_gate)
+set voltage_run = $curplot
+alter @vcf[acmag] = 0
+alter @icf[acmag] = 1
+ac dec 20 100 1g
+let ia = i(vcf)
+let va = {$voltage_run}.va
+let vb = {$voltage_run}.vb
+wrdata ldo_fast_channel.txt va vb ia
+alter @icf[acmag] = 0
 
 alter @vls[acmag] = 1
 ac dec 20 100 1g

@@ -88,4 +88,18 @@ xrz vreg nz vss sky130_fd_pr__res_high_po w=2.85 l=1.8 ; about 200 Ohm, above 1/
 xcf nz x sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 ; 4 pF
 xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6 ; 5 pF to vdd, so X follows supply ripple
 xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100 ; 180 pF
+
+* follower damping
+* The follower's own loop (M7, y, M8, the pass gate) rings near 70 to 80 MHz, because y is
+* a high-impedance node and the pass gate a large capacitor, and the ring left the fast
+* loop 5 to 7 dB of gain margin at 5 and 8 mA. Above about 1 MHz this branch holds y
+* near 4 kOhm, so the follower's loop has one pole where it crosses.
+xrd y yd vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=11 ; about 4 kOhm
+xcd yd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF
+
+* wire estimates
+* vg runs along both sides of the 4000 um pass array, x and y are short local nets.
+cw_vg vg vss 60f
+cw_x x vss 15f
+cw_y y vss 10f
 .ends

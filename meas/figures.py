@@ -104,6 +104,29 @@ def phase_margin(freq, loop_gain):
     return 180.0 + _log_interp(freq, phase, unity_hz), unity_hz
 
 
+def gain_margin(freq, loop_gain):
+    """Gain margin in dB: the smallest of -|T| in dB where the phase passes -180 degrees
+    (or -540, and so on) above the unity-gain crossing."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    _, unity_hz = phase_margin(freq, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    # phase measured from -180 modulo 360, so every odd crossing counts
+    shifted = np.mod(phase + 180.0 + 180.0, 360.0) - 180.0
+    margins = []
+    for index in range(1, len(freq)):
+        if freq[index] < unity_hz:
+            continue
+        y0, y1 = shifted[index - 1], shifted[index]
+        if y0 * y1 <= 0 and abs(y1 - y0) < 180:
+            fraction = y0 / (y0 - y1) if y0 != y1 else 0.0
+            margins.append(-(magnitude_db[index - 1] + fraction * (magnitude_db[index] - magnitude_db[index - 1])))
+    if not margins:
+        raise MeasureError("the phase never passes -180 degrees above the unity-gain crossing inside the sweep")
+    return min(margins)
+
+
 def double_injection(va, vb, ia, injected=1.0):
     """Return ratio at a loop break from a voltage run and a current run.
 

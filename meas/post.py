@@ -39,7 +39,7 @@ def psr():
     }
 
 
-def _margins(files):
+def _margins(files, gain_margins=()):
     result = {}
     for name, path in files.items():
         freq, va, vb, ia = figures._need(_load(path), "frequency", "va", "vb", "ia")
@@ -48,6 +48,8 @@ def _margins(files):
         result[f"pm_{name}_deg"] = margin
         result[f"t0_{name}"] = abs(loop_gain[0])
         result[f"ugf_{name}_mhz"] = unity_hz / 1e6
+        if name in gain_margins:
+            result[f"gm_{name}_db"] = figures.gain_margin(freq, loop_gain)
     return result
 
 
@@ -64,7 +66,9 @@ def ldo_loop():
         "8ma": "ldo_fast_8ma.txt",
         "slow_light": "ldo_slow_light.txt",
         "slow_heavy": "ldo_slow_heavy.txt",
-    })
+        "channel": "ldo_fast_channel.txt",
+    }, gain_margins=("light", "heavy", "8ma", "channel"))
+    result["gm_db"] = figures.worst({k: result[f"gm_{k}_db"] for k in ("light", "heavy", "8ma")})[1]
     result["pm_slow_deg"] = figures.worst({k: result[k] for k in ("pm_slow_light_deg", "pm_slow_heavy_deg")})[1]
     return result
 
@@ -141,6 +145,9 @@ def prbs():
     # 16 and 20 ns come before the first PRBS bit and are not decisions of the test.
     _, margin, worst_one, worst_zero, count = _decisions(data, skip=5)
     result.update(worst_one_mv=worst_one * 1e3, worst_zero_mv=worst_zero * 1e3, decisions=count)
+
+    # Centre of the inner eye against ref; positive when ref sits toward the idle level (a zero)
+    result["threshold_offset_mv"] = (worst_one - worst_zero) / 2 * 1e3
     return result
 
 

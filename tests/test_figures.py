@@ -107,6 +107,36 @@ def test_phase_margin_needs_gain_above_one():
         figures.phase_margin(freq, loop_gain)
 
 
+def three_pole(gain, pole_hz):
+    freq = np.logspace(3, 10, 4001)
+    return freq, gain / (1 + 1j * freq / pole_hz) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # each pole gives 60 degrees at sqrt(3) times its frequency, where |T| = gain / 8
+    assert figures.gain_margin(*three_pole(4.0, 1e6)) == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert figures.gain_margin(*three_pole(2.0, 1e6)) == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def crossing_pair(first_db, second_db):
+    # phase falls linearly on a log axis through -180 at 10^5.1 Hz and -540 at 10^9.3 Hz
+    freq = np.logspace(3, 10, 7001)
+    decades = np.log10(freq)
+    phase = -600.0 * (decades - 3) / 7
+    magnitude_db = np.interp(decades, [3, 5, 5.1, 7, 9.3, 10], [20, 0, first_db, -30, second_db, -40])
+    return freq, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+
+def test_gain_margin_takes_the_worse_crossing_in_both_orders():
+    assert figures.gain_margin(*crossing_pair(-12.0, -3.0)) == pytest.approx(3.0, abs=0.05)
+    assert figures.gain_margin(*crossing_pair(-3.0, -12.0)) == pytest.approx(3.0, abs=0.05)
+
+
+def test_gain_margin_needs_a_phase_crossover():
+    with pytest.raises(MeasureError):
+        figures.gain_margin(*two_pole(1e4, 100.0, 1e6))
+
+
 def test_worst_in_both_orders():
     assert figures.worst({"main": 50.0, "replica": 40.0}) == ("replica", 40.0)
     assert figures.worst({"replica": 40.0, "main": 50.0}) == ("replica", 40.0)

@@ -90,10 +90,10 @@ def test_ldo_step_refuses_fast_edges_first(tmp_path):
     assert result.stdout == ""
 
 
-def loop_file(folder, name, gain, pole_hz, second_hz):
+def loop_file(folder, name, gain, pole_hz, second_hz, third_hz=1e12):
     # ideal break: a voltage driver into a high input impedance returns the loop gain itself
     freq = np.logspace(2, 9, 141)
-    loop = gain / ((1 + 1j * freq / pole_hz) * (1 + 1j * freq / second_hz))
+    loop = gain / ((1 + 1j * freq / pole_hz) * (1 + 1j * freq / second_hz) * (1 + 1j * freq / third_hz))
     z_out, z_in = 1e-3, 1e9
     va = -(loop + z_out / z_in)
     node = 1 / (1 / z_in + (1 + loop) / z_out)
@@ -103,27 +103,42 @@ def loop_file(folder, name, gain, pole_hz, second_hz):
     (folder / name).write_text("frequency va va vb vb ia ia\n" + rows + "\n")
 
 
+# every fast loop has a third pole, so its phase passes -180 degrees inside the sweep
 LOOPS = {
-    "ldo_fast_light.txt": ("light", 100, 1e4, 3e7),
-    "ldo_fast_heavy.txt": ("heavy", 1000, 1e3, 2e7),
-    "ldo_fast_8ma.txt": ("8ma", 300, 1e4, 2e6),
+    "ldo_fast_light.txt": ("light", 100, 1e4, 3e7, 1e8),
+    "ldo_fast_heavy.txt": ("heavy", 1000, 1e3, 2e7, 2e8),
+    "ldo_fast_8ma.txt": ("8ma", 300, 1e4, 2e6, 5e7),
+    "ldo_fast_channel.txt": ("channel", 300, 1e4, 3e6, 1e7),
 }
+
+
+def gain_margin_of(gain, poles):
+    freq = np.logspace(2, 10, 800001)
+    loop = gain / np.prod([1 + 1j * freq / pole for pole in poles], axis=0)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    index = np.nonzero(phase < -180)[0][0]
+    return -20 * np.log10(abs(loop[index]))
 
 
 @pytest.mark.parametrize("slow_order", [(2e6, 4e6), (4e6, 2e6)])
 def test_ldo_loop_prints_each_margin_from_its_own_run(tmp_path, slow_order):
-    for name, (_, gain, pole_hz, second_hz) in LOOPS.items():
-        loop_file(tmp_path, name, gain, pole_hz, second_hz)
+    for name, (_, gain, pole_hz, second_hz, third_hz) in LOOPS.items():
+        loop_file(tmp_path, name, gain, pole_hz, second_hz, third_hz)
     loop_file(tmp_path, "ldo_slow_light.txt", 30, 1e4, slow_order[0])
     loop_file(tmp_path, "ldo_slow_heavy.txt", 30, 1e4, slow_order[1])
     values = values_of(run("ldo_loop", tmp_path))
 
-    for name, gain, pole_hz, second_hz in LOOPS.values():
-        assert values[f"t0_{name}"] == pytest.approx(gain / abs((1 + 1j * 100 / pole_hz) * (1 + 1j * 100 / second_hz)), rel=1e-4)
+    for name, gain, pole_hz, second_hz, third_hz in LOOPS.values():
+        poles = (pole_hz, second_hz, third_hz)
+        assert values[f"t0_{name}"] == pytest.approx(gain / abs(np.prod([1 + 1j * 100 / pole for pole in poles])), rel=1e-4)
         unity = values[f"ugf_{name}_mhz"] * 1e6
-        expected = 180 - np.degrees(np.arctan(unity / pole_hz) + np.arctan(unity / second_hz))
+        expected = 180 - np.degrees(sum(np.arctan(unity / pole) for pole in poles))
         assert values[f"pm_{name}_deg"] == pytest.approx(expected, abs=0.5)
+        assert values[f"gm_{name}_db"] == pytest.approx(gain_margin_of(gain, poles), abs=0.2)
     assert values["pm_8ma_deg"] < 60 < values["pm_light_deg"]
+    margins = {name: values[f"gm_{name}_db"] for name in ("light", "heavy", "8ma")}
+    assert values["gm_db"] == min(margins.values())
+    assert values["gm_channel_db"] < values["gm_db"]
 
     worse = "light" if slow_order[0] < slow_order[1] else "heavy"
     unity = values[f"ugf_slow_{worse}_mhz"] * 1e6
@@ -131,14 +146,14 @@ def test_ldo_loop_prints_each_margin_from_its_own_run(tmp_path, slow_order):
     assert values["pm_slow_deg"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e4) + np.arctan(unity / 2e6)), abs=0.5)
 
 
-def prbs_run(folder, clock_runs, errors, done):
+def prbs_run(folder, clock_runs, errors, done, one_margin=0.03, zero_margin=0.03):
     """A short PRBS record whose self-test outputs hold a count at the end."""
     vdd = 1.8
     time = np.linspace(0, 40e-9, 4001)
     clock = vdd * ((time % 4e-9) > 2e-9) if clock_runs else np.zeros_like(time)
     sent = vdd * ((time // 4e-9) % 2)
     out = 0.6 - 0.05 * sent / vdd
-    difference = np.where(sent > 0, 0.03, -0.03)
+    difference = np.where(sent > 0, one_margin, -zero_margin)
     dout = sent.copy()
     columns = {"time": time, "v(vdd)": np.full_like(time, vdd), "v(clk_cmp)": clock, "sent": sent,
                "difference": difference, "v(out)": out, "v(dout)": dout, "v(done)": np.full_like(time, vdd * done)}
@@ -161,3 +176,10 @@ def test_prbs_counts_decisions_of_a_running_clock(tmp_path):
     assert values["errors"] == 0
     assert values["decisions"] == 5
     assert values["worst_one_mv"] == pytest.approx(30)
+
+
+@pytest.mark.parametrize("one_margin, zero_margin, offset", [(0.04, 0.02, 10.0), (0.02, 0.04, -10.0)])
+def test_prbs_threshold_offset_points_toward_the_idle_level(tmp_path, one_margin, zero_margin, offset):
+    prbs_run(tmp_path, clock_runs=True, errors=0, done=1, one_margin=one_margin, zero_margin=zero_margin)
+    values = values_of(run("prbs", tmp_path))
+    assert values["threshold_offset_mv"] == pytest.approx(offset)
