@@ -1,4 +1,4 @@
-kregfront replica-threshold decisions, code 12, alternating bits
+kregfront replica-threshold decisions, code 12, the worst runs of PRBS-7
 .include ../circuits/kregfront.sp
 .include fixture.sp
 
@@ -6,15 +6,17 @@ vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive bits_drive bits_drive zero zero high high zero zero high fixture
 
-* 250 Mb/s 1010 pattern on bits 3 and 2, comparator clocked 3.0 ns behind each bit
-vbits bits_drive 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
+* 250 Mb/s on bits 3 and 2, comparator clocked 3.0 ns behind each bit
+* Seven ones, a lone zero, a one, six zeros, a lone one and two zeros: the longest runs of
+* PRBS-7, each ended by a single bit of the other sign. The run starts settled on a one.
+vbits bits_drive 0 pwl(0 {vdd} 29n {vdd} 29.05n 0 33n 0 33.05n {vdd} 37n {vdd} 37.05n 0 61n 0 61.05n {vdd} 65n {vdd} 65.05n 0)
 vclk_cmp clk_cmp_drive 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 vhigh high 0 {vdd}
 vzero zero 0 0
 
 .control
 save v(vdd) v(clk_cmp) v(xbench.bit3) v(ref) v(out) v(dout)
-tran 20p 72n
+tran 20p 74n
 let sent = v(xbench.bit3)
 let difference = v(ref) - v(out)
 set wr_singlescale

@@ -1,5 +1,16 @@
 * channel with its bench sources, loads and logic drivers
 .subckt fixture vdd vlogic in out ref clk_cmp dout clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive
+xchannel vdd 0 vset iref in out ref clk_cmp dout bit3 bit2 bit1 bit0 code3 code2 code1 code0 test kregfront
+xdrive vdd vlogic vset iref in out clk_cmp bit3 bit2 bit1 bit0 code3 code2 code1 code0 test clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive fixture_drive
+.ends
+
+* the same with both TIA loops open at the channel's ports
+.subckt fixture_loops vdd vlogic in out ref clk_cmp dout clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive tia_out tia_fb replica_out replica_fb
+xchannel vdd 0 vset iref in out ref clk_cmp dout bit3 bit2 bit1 bit0 code3 code2 code1 code0 test tia_out tia_fb replica_out replica_fb kregfront_loops
+xdrive vdd vlogic vset iref in out clk_cmp bit3 bit2 bit1 bit0 code3 code2 code1 code0 test clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive fixture_drive
+.ends
+
+.subckt fixture_drive vdd vlogic vset iref in out clk_cmp bit3 bit2 bit1 bit0 code3 code2 code1 code0 test clk_drive bit3_drive bit2_drive bit1_drive bit0_drive code3_drive code2_drive code1_drive code0_drive test_drive
 
 * set point 0.70 V through the bandgap's impedance
 vvset vset_source 0 0.7
@@ -14,8 +25,6 @@ ciref iref 0 2p
 * photodiode capacitance and post-amplifier input
 cpd in 0 490f
 xcpost out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-xchannel vdd 0 vset iref in out ref clk_cmp dout bit3 bit2 bit1 bit0 code3 code2 code1 code0 test kregfront
 
 * kit inverter pairs give every logic input real edges
 xclk_a clk_drive 0 0 vlogic vlogic clk_b sky130_fd_sc_hd__inv_1

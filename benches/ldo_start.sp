@@ -8,12 +8,12 @@ xbench vdd vlogic in out ref clk_cmp dout zero zero zero zero zero vlogic vlogic
 vzero zero 0 0
 
 .control
-save v(xbench.xchannel.vreg) v(xbench.vset_source) v(xbench.xchannel.xldo.vctl)
+save v(xbench.xchannel.xloops.vreg) v(xbench.xdrive.vset_source) v(xbench.xchannel.xloops.xldo.vctl)
 tran 10n 15u 0 10n uic
-let vreg = v(xbench.xchannel.vreg)
-let vset_source = v(xbench.vset_source)
+let vreg = v(xbench.xchannel.xloops.vreg)
+let vset_source = v(xbench.xdrive.vset_source)
 set wr_singlescale
 set wr_vecnames
-wrdata ldo_start.txt vreg vset_source v(xbench.xchannel.xldo.vctl)
+wrdata ldo_start.txt vreg vset_source v(xbench.xchannel.xloops.xldo.vctl)
 .endc
 .end

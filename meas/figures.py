@@ -185,6 +185,25 @@ def startup(time, vreg, target, tolerance=0.02):
     return float(time[last + 1]), overshoot
 
 
+def settle_after(time, signal, start, band, tail=0.05):
+    """Time (s) from start until a signal stays within band of its final level, and its
+    largest excursion from that level after start (V). The final level is the mean over
+    the last tail of the run, and a signal still outside the band there has not settled."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    last_part = time >= time[-1] - tail * (time[-1] - time[0])
+    final = float(np.mean(signal[last_part]))
+    after = time >= start
+    deviation = np.abs(signal[after] - final)
+    outside = np.nonzero(deviation > band)[0]
+    if len(outside) and time[after][outside[-1]] >= time[last_part][0]:
+        raise MeasureError(f"the signal is still more than {band:g} V from its final level at the end of the run")
+    settled = float(time[after][outside[-1] + 1]) if len(outside) else start
+    return settled - start, float(np.max(deviation))
+
+
 # load steps
 
 LoadStep = namedtuple("LoadStep", "rising start duration deviation settle")

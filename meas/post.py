@@ -102,6 +102,18 @@ def ldo_step():
     return result
 
 
+def test_entry():
+    data = _load("test_entry.txt")
+    time, test, vreg, ref = figures._need(data, "time", "test", "vreg", "v(ref)")
+    rises = figures.rising_edges(time, test, float(np.max(test)) / 2)
+    if len(rises) != 1:
+        raise figures.MeasureError(f"expected one rise of test, found {len(rises)}")
+    vreg_settle, vreg_step = figures.settle_after(time, vreg, rises[0], 2e-3)
+    ref_settle, _ = figures.settle_after(time, ref, rises[0], 1e-3)
+    return {"vreg_step_mv": vreg_step * 1e3, "vreg_settle_us": vreg_settle * 1e6,
+            "ref_settle_us": ref_settle * 1e6, "settle_us": max(vreg_settle, ref_settle) * 1e6}
+
+
 def injector():
     photodiode = figures._need(_load("injector_pd.txt"), "v(out)")[0]
     injected = figures._need(_load("injector_code.txt"), "v(out)")[0]
@@ -152,8 +164,10 @@ def prbs():
 
 
 def decision():
-    errors, margin, worst_one, worst_zero, count = _decisions(_load("decision.txt"), skip=2)
-    return {"errors": errors, "margin_mv": margin * 1e3, "decisions": count}
+    # the first edge at 4 ns only sets the output latch from its power-up state
+    errors, margin, worst_one, worst_zero, count = _decisions(_load("decision.txt"), skip=1)
+    return {"errors": errors, "margin_mv": margin * 1e3, "worst_one_mv": worst_one * 1e3,
+            "worst_zero_mv": worst_zero * 1e3, "decisions": count}
 
 
 def glitch():
@@ -177,7 +191,7 @@ def power():
 
 BENCHES = {name: globals()[name] for name in (
     "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "ldo_step", "injector", "prbs", "decision", "glitch",
-    "power")}
+    "power", "test_entry")}
 
 
 def main(argv):

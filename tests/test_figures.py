@@ -417,3 +417,25 @@ def test_level_before():
     assert figures.level_before(time, signal, 3e-6, 0.5e-6) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         figures.level_before(time, signal, 0.5e-6, 1e-6)
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+def test_settle_after_an_exponential_step(step):
+    # from a step of 20 mV with tau = 100 ns, the 1 mV band is reached at tau ln 20
+    time = np.linspace(0, 3e-6, 30001)
+    signal = 1.4 + np.where(time < 1e-6, 0.0, step * np.exp(-(time - 1e-6) / 100e-9))
+    settle, excursion = figures.settle_after(time, signal, 1e-6, 1e-3)
+    assert settle == pytest.approx(100e-9 * math.log(20), rel=0.01)
+    assert excursion == pytest.approx(abs(step), rel=0.01)
+
+
+def test_settle_after_refuses_a_run_that_never_settles():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        figures.settle_after(time, 1.4 + 0.01 * np.sin(2 * np.pi * 20e6 * time), 0.1e-6, 1e-3)
+
+
+def test_settle_after_refuses_a_start_outside_the_run():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        figures.settle_after(time, np.ones_like(time), 2e-6, 1e-3)

@@ -22,7 +22,7 @@ def test_unknown_bench_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start",
-                                   "injector", "prbs", "decision", "glitch", "ldo_step", "power"])
+                                   "injector", "prbs", "decision", "glitch", "ldo_step", "power", "test_entry"])
 def test_missing_curves_fail(bench, tmp_path):
     result = run(bench, tmp_path)
     assert result.returncode == 1
@@ -183,3 +183,19 @@ def test_prbs_threshold_offset_points_toward_the_idle_level(tmp_path, one_margin
     prbs_run(tmp_path, clock_runs=True, errors=0, done=1, one_margin=one_margin, zero_margin=zero_margin)
     values = values_of(run("prbs", tmp_path))
     assert values["threshold_offset_mv"] == pytest.approx(offset)
+
+
+def test_entry_settling_takes_the_slower_of_vreg_and_ref(tmp_path):
+    # vreg dips 20 mV with tau = 100 ns, ref rises 30 mV with tau = 200 ns, from test at 1 us
+    time = np.linspace(0, 4e-6, 8001)
+    after = np.maximum(time - 1e-6, 0)
+    test = np.where(time < 1e-6, 0.0, 1.8)
+    vreg = 1.4 - np.where(time < 1e-6, 0.0, 0.02 * np.exp(-after / 100e-9))
+    ref = 0.6 - np.where(time < 1e-6, 0.03, 0.03 * np.exp(-after / 200e-9))
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, test, vreg, ref))
+    (tmp_path / "test_entry.txt").write_text("time test vreg v(ref)\n" + rows + "\n")
+    values = values_of(run("test_entry", tmp_path))
+    assert values["vreg_step_mv"] == pytest.approx(20, rel=0.01)
+    assert values["vreg_settle_us"] == pytest.approx(0.1 * np.log(10), rel=0.02)
+    assert values["ref_settle_us"] == pytest.approx(0.2 * np.log(30), rel=0.02)
+    assert values["settle_us"] == values["ref_settle_us"]
