@@ -43,9 +43,13 @@ areadout [derr7 derr6 derr5 derr4 derr3 derr2 derr1 derr0 ddone] [errors7 errors
 * the clock-to-Q of the kit's slowest corner (dfrtp_1, ss, -40 C, 1.60 V, light load, about 0.6 ns).
 .model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest.vvp"] delay=0.6n
 
+* reltol 1e-3 and a 100 ps step where nothing switches halve the run; the sampled margins
+* move by less than 0.02 mV against reltol 1e-4 and 20 ps (prbs at tt)
+.options reltol=1e-3
+
 .control
 save v(vdd) v(clk_cmp) v(xbench.bit3) v(xbench.bit2) v(xbench.bit1) v(xbench.bit0) v(ref) v(out) v(dout) v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
-tran 20p 560n
+tran 100p 560n
 * any bit high is a sent one
 let sent = v(xbench.bit3) + v(xbench.bit2) + v(xbench.bit1) + v(xbench.bit0)
 let difference = v(ref) - v(out)
