@@ -164,10 +164,15 @@ def prbs():
 
 
 def decision():
+    # A sample that the DC screen left out has no transient, and its rows are not measured.
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if os.path.exists(os.path.join(folder, "screened.txt")) and not os.path.exists(os.path.join(folder, "decision.txt")):
+        return {"transient": 0}
+
     # the first edge at 4 ns only sets the output latch from its power-up state
     errors, margin, worst_one, worst_zero, count = _decisions(_load("decision.txt"), skip=1)
     return {"errors": errors, "margin_mv": margin * 1e3, "worst_one_mv": worst_one * 1e3,
-            "worst_zero_mv": worst_zero * 1e3, "decisions": count}
+            "worst_zero_mv": worst_zero * 1e3, "decisions": count, "transient": 1}
 
 
 def glitch():

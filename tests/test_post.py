@@ -199,3 +199,9 @@ def test_entry_settling_takes_the_slower_of_vreg_and_ref(tmp_path):
     assert values["vreg_settle_us"] == pytest.approx(0.1 * np.log(10), rel=0.02)
     assert values["ref_settle_us"] == pytest.approx(0.2 * np.log(30), rel=0.02)
     assert values["settle_us"] == values["ref_settle_us"]
+
+
+def test_decision_screened_out_at_dc_prints_no_transient(tmp_path):
+    (tmp_path / "screened.txt").write_text("screened out at DC\n")
+    values = values_of(run("decision", tmp_path))
+    assert values == {"transient": 0}
