@@ -1,4 +1,4 @@
-"""Records of runs too long for CI: the crossings and the 200-sample decision run.
+"""Records of runs too long for CI: the crossings and the mismatch screen of the decision.
 
 Both read the run folders that `signoff sim --out FOLDER` leaves, where each run's
 figures stand as "name = number" lines in run.log (ngspice's echo and print) and
@@ -64,24 +64,67 @@ def margin_statistics(margins):
     return min(margins), mean, sigma
 
 
-def mismatch_report(out_folder, figure="margin_mv", errors="errors"):
+def _samples(out_folder, corner, needed):
     runs = bench_runs(out_folder).get("decision")
     if not runs:
         raise MeasureError(f"{out_folder}: the decision bench did not run")
-    missing = [run for run, values in runs.items() if figure not in values or errors not in values]
+    # a run at a parameter setting is named CORNER_PARAMETER_VALUE_sample_N
+    pattern = re.compile(re.escape(corner) + r"(_[a-z_]+_[-+0-9.e]+)?_sample_([0-9]+)")
+    samples = {int(match.group(2)): values for run, values in runs.items()
+               for match in [pattern.fullmatch(run)] if match}
+    if not samples:
+        raise MeasureError(f"{out_folder}: no sample at {corner}")
+    missing = sorted(number for number, values in samples.items() if any(name not in values for name in needed))
     if missing:
-        raise MeasureError(f"runs without {figure} or {errors}: {missing}")
-    worst, mean, sigma = margin_statistics([values[figure] for values in runs.values()])
-    failing = sorted(run for run, values in runs.items() if values[errors] != 0)
+        raise MeasureError(f"samples at {corner} without {needed}: {missing}")
+    return samples
+
+
+def screen_limit(out_folder, corner, count=3):
+    """The smaller DC eye half of the count-th worst sample, in mV."""
+    samples = _samples(out_folder, corner, ["eye_min_mv"])
+    eyes = sorted(values["eye_min_mv"] for values in samples.values())
+    if len(eyes) < count:
+        raise MeasureError(f"{len(eyes)} samples at {corner}, fewer than {count}")
+    return eyes[count - 1]
+
+
+def screen_report(screen_folder, worst_folder, nominal_folder, corner):
+    """One corner of the mismatch record: the DC screen's threshold statistics, the nominal
+    transient's eye against the DC eye, and the transients of the worst samples."""
+    samples = _samples(screen_folder, corner, ["offset_mv", "eye_min_mv"])
+    _, offset_mean, offset_sigma = margin_statistics([values["offset_mv"] for values in samples.values()])
+    worst_eye, _, _ = margin_statistics([values["eye_min_mv"] for values in samples.values()])
+
+    nominal = bench_runs(nominal_folder).get("decision", {}).get(corner)
+    needed = ["eye_one_mv", "eye_zero_mv", "worst_one_mv", "worst_zero_mv", "errors"]
+    if nominal is None or any(name not in nominal for name in needed):
+        raise MeasureError(f"{nominal_folder}: no nominal transient at {corner} with {needed}")
+    eye_half = min(nominal["worst_one_mv"], nominal["worst_zero_mv"])
+    loss = max(nominal["eye_one_mv"] - nominal["worst_one_mv"], nominal["eye_zero_mv"] - nominal["worst_zero_mv"])
+
+    transients = {number: values for number, values in _samples(worst_folder, corner, ["transient"]).items()
+                  if values["transient"] == 1}
+    if not transients:
+        raise MeasureError(f"{worst_folder}: no transient of a screened sample at {corner}")
+    incomplete = sorted(number for number, values in transients.items() if "errors" not in values or "margin_mv" not in values)
+    if incomplete:
+        raise MeasureError(f"transients at {corner} without errors or margin: {incomplete}")
+
     lines = [
-        f"samples = {len(runs)}",
-        f"failing_samples = {len(failing)}",
-        f"worst_margin_mv = {worst:.2f}",
-        f"mean_margin_mv = {mean:.2f}",
-        f"sigma_margin_mv = {sigma:.2f}",
-        f"mean_over_sigma = {mean / sigma:.2f}" if sigma > 0 else "mean_over_sigma = inf",
+        f"samples = {len(samples)}",
+        f"offset_mean_mv = {offset_mean:.2f}",
+        f"offset_sigma_mv = {offset_sigma:.2f}",
+        f"worst_dc_eye_mv = {worst_eye:.2f}",
+        f"nominal_eye_half_mv = {eye_half:.2f}",
+        f"nominal_transient_loss_mv = {loss:.2f}",
+        f"eye_half_over_sigma = {eye_half / offset_sigma:.2f}" if offset_sigma > 0 else "eye_half_over_sigma = inf",
+        f"transient_samples = {len(transients)}",
+        f"transient_errors = {sum(int(values['errors']) for values in transients.values())}",
     ]
-    lines += [f"failing: {run}" for run in failing]
+    lines += [f"sample {number}: dc eye {transients[number]['eye_min_mv']:.2f} mV, "
+              f"errors {int(transients[number]['errors'])}, margin {transients[number]['margin_mv']:.2f} mV"
+              for number in sorted(transients)]
     return "\n".join(lines)
 
 
@@ -114,11 +157,18 @@ def crossings_report(folder):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("mismatch", "crossings"):
-        print("usage: python3 -m meas.records {mismatch,crossings} FOLDER", file=sys.stderr)
+    commands = {"crossings": 3, "limit": 4, "screen": 6}
+    if len(argv) < 2 or commands.get(argv[1]) != len(argv):
+        print("usage: python3 -m meas.records crossings FOLDER | limit FOLDER CORNER"
+              " | screen SCREEN WORST NOMINAL CORNER", file=sys.stderr)
         return 2
     try:
-        text = mismatch_report(argv[2]) if argv[1] == "mismatch" else crossings_report(argv[2])
+        if argv[1] == "crossings":
+            text = crossings_report(argv[2])
+        elif argv[1] == "limit":
+            text = f"{screen_limit(argv[2], argv[3]):.4f}"
+        else:
+            text = screen_report(*argv[2:])
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

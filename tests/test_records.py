@@ -34,20 +34,50 @@ def test_worst_in_both_orders():
     assert records.margin_statistics([40.0, 5.0])[0] == 5.0
 
 
-def test_mismatch_report_counts_failures(tmp_path):
-    write_run(tmp_path, "decision", "tt_sample_1", post_log="errors = 0\nmargin_mv = 40\n")
-    write_run(tmp_path, "decision", "tt_sample_2", post_log="errors = 2\nmargin_mv = -3\n")
-    report = records.mismatch_report(tmp_path)
-    assert "failing_samples = 1" in report
-    assert "worst_margin_mv = -3.00" in report
-    assert "failing: tt_sample_2" in report
+def screen_runs(folder, corner, eyes, offsets):
+    for number, (eye, offset) in enumerate(zip(eyes, offsets), start=1):
+        write_run(folder, "decision", f"{corner}_sample_{number}",
+                  f"offset_mv = {offset}\neye_min_mv = {eye}\n", "transient = 0\n")
 
 
-def test_missing_margin_fails(tmp_path):
-    write_run(tmp_path, "decision", "tt_sample_1", post_log="errors = 0\nmargin_mv = 40\n")
-    write_run(tmp_path, "decision", "tt_sample_2", post_log="errors = 0\n")
+def test_screen_limit_is_the_third_worst_in_any_order(tmp_path):
+    screen_runs(tmp_path / "a", "slow", [30, 12, 50, 18, 25], [0] * 5)
+    screen_runs(tmp_path / "b", "slow_screen_below_-1.0", [25, 18, 50, 12, 30], [0] * 5)
+    screen_runs(tmp_path / "b", "slow_lowrc", [1, 2, 3], [0] * 3)
+    assert records.screen_limit(tmp_path / "a", "slow") == 25
+    assert records.screen_limit(tmp_path / "b", "slow") == 25
+
+
+def test_screen_limit_needs_the_eye(tmp_path):
+    write_run(tmp_path, "decision", "slow_sample_1", "offset_mv = 1\n")
     with pytest.raises(MeasureError):
-        records.mismatch_report(tmp_path)
+        records.screen_limit(tmp_path, "slow")
+
+
+def test_screen_report_known_answer(tmp_path):
+    screen_runs(tmp_path / "screen", "slow", [40, 30, 50], [-5, 5, 15])
+    write_run(tmp_path / "worst", "decision", "slow_sample_2", "eye_min_mv = 30\n",
+              "transient = 1\nerrors = 0\nmargin_mv = 27.5\n")
+    write_run(tmp_path / "worst", "decision", "slow_sample_1", "eye_min_mv = 40\n", "transient = 0\n")
+    write_run(tmp_path / "nominal", "decision", "slow", "eye_one_mv = 52\neye_zero_mv = 48\n",
+              "errors = 0\nworst_one_mv = 50\nworst_zero_mv = 40\n")
+    report = records.screen_report(tmp_path / "screen", tmp_path / "worst", tmp_path / "nominal", "slow")
+    assert "offset_mean_mv = 5.00" in report
+    assert "offset_sigma_mv = 10.00" in report
+    assert "nominal_eye_half_mv = 40.00" in report
+    assert "nominal_transient_loss_mv = 8.00" in report
+    assert "eye_half_over_sigma = 4.00" in report
+    assert "transient_samples = 1" in report
+    assert "sample 2: dc eye 30.00 mV, errors 0, margin 27.50 mV" in report
+
+
+def test_screen_report_needs_a_transient(tmp_path):
+    screen_runs(tmp_path / "screen", "slow", [40, 30], [1, 2])
+    screen_runs(tmp_path / "worst", "slow", [40, 30], [1, 2])
+    write_run(tmp_path / "nominal", "decision", "slow", "eye_one_mv = 52\neye_zero_mv = 48\n",
+              "errors = 0\nworst_one_mv = 50\nworst_zero_mv = 40\n")
+    with pytest.raises(MeasureError):
+        records.screen_report(tmp_path / "screen", tmp_path / "worst", tmp_path / "nominal", "slow")
 
 
 def test_missing_folder_fails(tmp_path):
