@@ -43,7 +43,7 @@ vrin rin 0 dc {vin}
 
 xdut iref bit3 bit2 bit1 bit0 code3 code2 code1 code0 in rin vdut vdut 0 injector
 
-.save v(vdig) v(in) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3) v(bit3) i(vdut) v(xdut.dump) v(xdut.dump_gate)
+.save v(vdig) v(in) i(vinn) i(vrin) v(iref) v(xdut.vcas) v(xdut.im0u0) v(xdut.id0) v(bit3) i(vdut) v(xdut.dump) v(xdut.dump_gate)
 
 .control
 op
@@ -120,9 +120,11 @@ let iin = -i(vinn)*1e6
 echo "i_in_code12_ua = $&iin"
 let irin = -i(vrin)*1e6
 echo "i_rin_code12_ua = $&irin"
+let err_rin = (irin/30 - 1)*100
+echo "err12_rin_pct = $&err_rin"
 let err = (iin/60 - 1)*100
 echo "err12_pct = $&err"
-print v(iref) v(xdut.vcas) v(xdut.im3u0) v(xdut.id3)
+print v(iref) v(xdut.vcas) v(xdut.im0u0) v(xdut.id0)
 
 alter vb3 dc = $hi
 alter vb2 dc = $hi
