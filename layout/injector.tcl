@@ -93,7 +93,11 @@ proc centre_row {row x} {
 }
 
 # Tracks of one channel: every net gets one m3 track spanning its terminals and, for a
-# net with a spine, the spine. Nets whose spans do not overlap share a track.
+# net with a spine, the spine. Nets whose spans do not overlap share a track. in and rin
+# are assigned first, so they take the tracks nearest the devices. Logic nets go on
+# tracks beyond the analog ones with one free track between: a bit line beside the
+# follower gate or iref over the length of the row kicked them by tens of millivolts
+# at every bit edge.
 proc assign_tracks {terms spines} {
     set span {}
     foreach term $terms {
@@ -113,17 +117,33 @@ proc assign_tracks {terms spines} {
         }
     }
     set order [lsort -real -index 1 [lmap net [dict keys $span] {list $net [lindex [dict get $span $net] 0]}]]
-    set ends {}
+    set logic {^(bit|code)[0-3]n?$|^testn?$}
+    set first [lsearch -all -inline -regexp -index 0 $order {^r?in$}]
+    set analog [lsearch -all -inline -not -regexp -index 0 $order {^r?in$}]
+    set analog [lsearch -all -inline -not -regexp -index 0 $analog $logic]
+    set order [concat $first $analog [lsearch -all -inline -regexp -index 0 $order $logic]]
+    set used {}
     set track {}
+    set floor 0
     foreach entry $order {
         set net [lindex $entry 0]
         lassign [dict get $span $net] low high
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $low} {incr index}
-        if {$index == [llength $ends]} {lappend ends $high} else {lset ends $index $high}
+        if {[regexp $logic $net] && $floor == 0 && [dict size $used] > 0} {
+            set floor [expr {[dict size $used] + 1}]
+        }
+        set index [expr {[regexp $logic $net] ? $floor : 0}]
+        while 1 {
+            set free 1
+            foreach interval [expr {[dict exists $used $index] ? [dict get $used $index] : {}}] {
+                if {[lindex $interval 0] - 1.0 < $high && [lindex $interval 1] + 1.0 > $low} {set free 0}
+            }
+            if {$free} break
+            incr index
+        }
+        dict lappend used $index [list $low $high]
         dict set track $net [list $index $low $high]
     }
-    return [list $track [llength $ends]]
+    return [list $track [expr {[tcl::mathfunc::max -1 {*}[dict keys $used]] + 1}]]
 }
 
 set track_pitch 0.75
@@ -330,11 +350,11 @@ foreach row [list $main_row $copy_row $periphery_row] {
     set right_edge [expr {max($right_edge, [lindex $row 1])}]
 }
 
-# Spines on m4 right of the rows join a net's tracks across channels. dump_gate and vss
-# come last with the MIM between them. in gets its own short spine between the OTA input
-# and its switches.
-set spine_nets {vcas iref pb testn dump_mirror dump id3 id2 id1 id0 rd3 rd2 rd1 rd0
-    bit3n bit2n bit1n bit0n code3n code2n code1n code0n vdd dump_gate}
+# Spines on m4 right of the rows join a net's tracks across channels: logic first, vdd
+# between logic and analog, then dump_gate and vss with the MIM between them. in gets its
+# own short spine between the OTA input and its switches.
+set spine_nets {testn bit3n bit2n bit1n bit0n code3n code2n code1n code0n vdd
+    pb vcas iref dump_mirror dump id3 id2 id1 id0 rd3 rd2 rd1 rd0 dump_gate}
 set spines {}
 set x [expr {$right_edge + 1.0}]
 foreach net $spine_nets {
