@@ -255,13 +255,14 @@ set cascode_copy {n 2 0.5 1}
 set main_order {3 2 3 1 3 2 3 r 0 3 2 3 1 3 2 3}
 set copy_order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 
-# main row: dummy, two dump sinks, the 16 slots, two dump sinks, dummy
+# one unit: sink and cascode, cascode first right of the centre
 proc unit_items {prefix sink cascode drain gate_local mirrored} {
     set sink_item [list ${prefix}s $sink vss $gate_local iref]
     set cascode_item [list ${prefix}c $cascode $gate_local $drain vcas]
     if {$mirrored} {return [list $cascode_item $sink_item]}
     return [list $sink_item $cascode_item]
 }
+# main row: dummy, two dump sinks, the 16 slots, two dump sinks, dummy
 set items [list [list dummy_left $sink_main vss vss vss]]
 set count {0 0 1 0 2 0 3 0}
 set slot 0
