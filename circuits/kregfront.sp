@@ -26,8 +26,8 @@ xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcomparator clk_cmp ref out dout test vdd vss comparator
 
 * wire estimates
-cw_in in vss 30f
-cw_rin rin vss 10f
+cw_in in vss 23f
+cw_rin rin vss 4f
 cw_tia tia_out vss 5f
 cw_replica replica_out vss 3f
 cw_out out vss 10f
