@@ -49,7 +49,12 @@ def _margins(files, gain_margins=()):
         result[f"t0_{name}"] = abs(loop_gain[0])
         result[f"ugf_{name}_mhz"] = unity_hz / 1e6
         if name in gain_margins:
-            result[f"gm_{name}_db"] = figures.gain_margin(freq, loop_gain)
+            # A loop whose phase never reaches -180 degrees has no gain margin to print; its
+            # phase margin still stands, and a row on the gain margin is then not measured.
+            try:
+                result[f"gm_{name}_db"] = figures.gain_margin(freq, loop_gain)
+            except figures.MeasureError as error:
+                print(f"gm_{name}_db not measured: {error}", file=sys.stderr)
     return result
 
 
@@ -68,7 +73,9 @@ def ldo_loop():
         "slow_heavy": "ldo_slow_heavy.txt",
         "channel": "ldo_fast_channel.txt",
     }, gain_margins=("light", "heavy", "8ma", "channel"))
-    result["gm_db"] = figures.worst({k: result[f"gm_{k}_db"] for k in ("light", "heavy", "8ma")})[1]
+    loads = ("light", "heavy", "8ma")
+    if all(f"gm_{load}_db" in result for load in loads):
+        result["gm_db"] = figures.worst({load: result[f"gm_{load}_db"] for load in loads})[1]
     result["pm_slow_deg"] = figures.worst({k: result[k] for k in ("pm_slow_light_deg", "pm_slow_heavy_deg")})[1]
     return result
 

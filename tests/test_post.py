@@ -205,3 +205,16 @@ def test_decision_screened_out_at_dc_prints_no_transient(tmp_path):
     (tmp_path / "screened.txt").write_text("screened out at DC\n")
     values = values_of(run("decision", tmp_path))
     assert values == {"transient": 0}
+
+
+def test_ldo_loop_without_a_phase_crossover_keeps_its_phase_margins(tmp_path):
+    for name, (_, gain, pole_hz, second_hz, third_hz) in LOOPS.items():
+        loop_file(tmp_path, name, gain, pole_hz, second_hz, third_hz)
+    loop_file(tmp_path, "ldo_fast_heavy.txt", 1000, 1e3, 2e7)
+    loop_file(tmp_path, "ldo_slow_light.txt", 30, 1e4, 2e6)
+    loop_file(tmp_path, "ldo_slow_heavy.txt", 30, 1e4, 4e6)
+    result = run("ldo_loop", tmp_path)
+    values = values_of(result)
+    assert "pm_heavy_deg" in values and "gm_light_db" in values
+    assert "gm_heavy_db" not in values and "gm_db" not in values
+    assert "gm_heavy_db not measured" in result.stderr

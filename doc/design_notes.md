@@ -36,7 +36,7 @@ The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffe
 
 ## LDO
 
-**Pass device width.** One wide pass device fell outside the kit's width bins. It is now a 20 um device with m=200 on the kit's own subcircuit, and none of our own subcircuits carries `m=`.
+**Pass device width.** One wide pass device fell outside the kit's width bins. It is now a 20 um device with m=200 on the kit's own subcircuit. `m=` stands only on kit devices inside the regulator, never on an instance of a subcircuit of ours.
 
 **Leakage at ff and 70 C.** At minimum length the pass device leaked enough at fast with 0.1 mA load to pull `vreg` up. L = 0.5 um fixed it.
 
@@ -69,7 +69,11 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Start-up overshoot after the revision.** The first revised circuit overshot by 135 to 153 mV at tt (`ldo_start`). The small X, I5 and MA held X low during the supply ramp, and with y floating the lvt M8 held VG low before `hold` was asserted. A 50 kOhm resistor from y to `vss` keeps M8 off while the bias comes up, and X is held at `vdd` and the droop drive off during `hold`. Overshoot is now 0 mV at every corner and settling takes 3.95 to 6.36 us (5.72 us at `fast_highrc`, where the first cut took 9.0 us because X was pinned at the top of its window). A 26 pF C_M shortened the step's settling tail but slowed start-up at slow to 9.6 us, so C_M stays at 16 pF.
 
-**Figures of the revised regulator.** Fast-loop margins are 54.3 to 63.8 degrees at 0.1 mA (DC gain 417 to 1010), 81.8 to 89.8 at 5 mA and 75.6 to 88.4 at 8 mA, and the slow loop keeps 85 to 86 degrees (`ldo_loop`, five corners). The regulator alone rejects 32.9 to 40.0 dB at 100 kHz (`ldo_op`). The light-load margin at fast is 0.7 degrees under the 55 degrees the plan aims at. The regulator draws 427 uA at tt with no load and 524 uA at fast. The stretch row `ripple_10m` fell from 19.3 dB to 11.4 to 13.7 dB, because C_X shrank from 102 pF to 5 pF and X no longer follows `vdd` at 10 MHz. M9 is 86 mV out of saturation at `fast_highrc` with 0.1 mA (VG at 1.81 V); MC lifts VG on a rising step there.
+**Figures of the revised regulator.** Before the follower's damping below, fast-loop margins were 54.3 to 63.8 degrees at 0.1 mA (DC gain 417 to 1010), 81.8 to 89.8 at 5 mA and 75.6 to 88.4 at 8 mA, and the slow loop kept 85 to 86 degrees (`ldo_loop`, five corners). The regulator alone rejects 32.9 to 40.0 dB at 100 kHz (`ldo_op`). The light-load margin at fast is 0.7 degrees under the 55 degrees the plan aims at. The regulator draws 427 uA at tt with no load and 524 uA at fast. The stretch row `ripple_10m` fell from 19.3 dB to 11.4 to 13.7 dB, because C_X shrank from 102 pF to 5 pF and X no longer follows `vdd` at 10 MHz. M9 is 86 mV out of saturation at `fast_highrc` with 0.1 mA (VG at 1.81 V); MC lifts VG on a rising step there.
+
+**The follower's ring hid behind the phase margin.** `ldo_loop` now prints the gain margin, the smallest of -|T| where the fast loop's phase passes -180 degrees. With the estimated wire loads on `vg` (60 fF along the pass array), `x` (15 fF) and `y` (10 fF) added, it gave 7.7 dB at 5 mA and 5.0 dB at 8 mA at tt, and 5.3 to 6.9 dB at 8 mA over the five corners (schematic). From the fast loop's crossing near 28 MHz up to 80 MHz the loop gain stayed within 5 dB of unity, and its phase passed -180 degrees at 71 to 79 MHz. The cause is the follower's own loop. M7 drives `y`, a high-impedance node, and M8 feeds back onto the 17 pF pass gate, so its two poles sit close to a double integrator and ring with a Q near 9. A series branch of about 4 kOhm (res_high_po_0p69, 11 um) and 4 pF from `y` to `vss` makes `y` resistive above a few megahertz, so the follower's loop crosses with one pole. We tried 4 kOhm with 2 pF and 6 kOhm with 2 pF first. Both met 10 dB, but the first left 52.7 degrees of phase margin at 8 mA and the second 11.1 dB of gain margin (tt). With 4 kOhm and 4 pF, `ldo_loop` gives gain margins of 12.5 to 14.3 dB at 8 mA and 15.0 to 16.2 dB at 5 mA at the five corners, phase margins of 52.2 to 63.7 degrees at 0.1 mA, 66.5 to 75.8 at 5 mA and 56.2 to 72.5 at 8 mA, and 85.4 to 86.2 degrees in the slow loop (`signoff sim signoff/kregfront.toml ldo_loop`, schematic). The price is the phase margin at 5 and 8 mA, which fell by about 15 degrees, and about 8 mV more undershoot in the 100 ns load step at `fast_highrc` (120.5 mV against 112.6 mV). The row `ldo_gain_margin` holds the gain margin at 10 dB or more, and the planted fault `ldo_damping_left_out` takes the branch's capacitor out again.
+
+**Margins on the channel's own load.** `ldo_loop` also opens the fast loop with the channel's core, buffer and both replicas in test mode on `vreg`, so the margins belong to the load that ships as well as to the three current sinks. The figures (`pm_channel_deg`, `gm_channel_db`, `i_channel_ma`) are printed at each corner with no row of their own.
 
 ## Comparator
 
