@@ -2,19 +2,45 @@
 .subckt buffer_replica in out test vreg vss
 
 * rail switch, on in test mode only
-xtestp testn test vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtestn testn test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=29.0 as=29.0 pd=212 ps=212 ; drop of a few mV at fast, sized with the replicas
+xtestp testn test vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=6.16 ps=6.16
+xtestn testn test vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 nf=2 ad=0.725 as=0.725 pd=3.66 ps=3.66
+xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=900 l=0.15 nf=180 ad=261 as=261 pd=1049 ps=1049
 
-* a quarter of every tia_buffer device
+* three quarters of the tia_buffer fingers
 * The 0.5 pF against comparator kickback is placed at the channel top.
-xn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=13.75 l=0.25 nf=11 ad=3.99 as=3.99 pd=20.1 ps=20.1
-xp1 out in rail well sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 nf=11 ad=7.97 as=7.97 pd=33.9 ps=33.9
-xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.25 nf=5 ad=1.81 as=1.81 pd=9.15 ps=9.15
-xp1load out out rail well sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=3.62 as=3.62 pd=15.4 ps=15.4
+xn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=41.25 l=0.25 nf=33 ad=12 as=12 pd=60.43 ps=60.43
+xp1 out in rail well sky130_fd_pr__pfet_01v8 w=82.5 l=0.15 nf=33 ad=23.9 as=23.9 pd=101.7 ps=101.7
+xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=18.75 l=0.25 nf=15 ad=5.44 as=5.44 pd=27.47 ps=27.47
+xp1load out out rail well sky130_fd_pr__pfet_01v8 w=37.5 l=0.15 nf=15 ad=10.9 as=10.9 pd=46.22 ps=46.22
 
-* PMOS well bias
-xrtop rail well vss sky130_fd_pr__res_high_po w=1.41 l=518.9
-xrbot well vss vss sky130_fd_pr__res_high_po w=1.41 l=1917.6
-xcwell well rail sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* PMOS well bias, the buffer's divider on the switched rail
+xrtop1 rail rtop1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrtop2 rtop1 rtop2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrtop3 rtop2 rtop3 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrtop4 rtop3 rtop4 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrtop5 rtop4 rtop5 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrtop6 rtop5 well vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot1 well rbot1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot2 rbot1 rbot2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot3 rbot2 rbot3 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot4 rbot3 rbot4 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot5 rbot4 rbot5 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot6 rbot5 rbot6 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot7 rbot6 rbot7 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot8 rbot7 rbot8 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot9 rbot8 rbot9 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot10 rbot9 rbot10 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot11 rbot10 rbot11 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot12 rbot11 rbot12 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot13 rbot12 rbot13 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot14 rbot13 rbot14 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot15 rbot14 rbot15 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot16 rbot15 rbot16 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot17 rbot16 rbot17 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot18 rbot17 rbot18 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot19 rbot18 rbot19 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot20 rbot19 rbot20 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot21 rbot20 rbot21 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xrbot22 rbot21 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24
+xcwell rail well sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 .ends
