@@ -6,12 +6,15 @@ xtestp testn test vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1
 xtestn testn test vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 nf=2 ad=0.725 as=0.725 pd=3.66 ps=3.66
 xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=900 l=0.15 nf=180 ad=261 as=261 pd=1049 ps=1049
 
-* three quarters of the tia_buffer fingers
+* three quarters of the tia_buffer fingers, with a lighter load
+* The chain is compressive at half the code current, so with the buffer's own 33/15
+* ratio ref fell short of the eye's centre by about 5 mV at tt and slow. Two load fingers
+* fewer raise the gain by about 12% and centre it within 1.5 mV.
 * The 0.5 pF against comparator kickback is placed at the channel top.
 xn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=41.25 l=0.25 nf=33 ad=12 as=12 pd=60.43 ps=60.43
 xp1 out in rail well sky130_fd_pr__pfet_01v8 w=82.5 l=0.15 nf=33 ad=23.9 as=23.9 pd=101.7 ps=101.7
-xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=18.75 l=0.25 nf=15 ad=5.44 as=5.44 pd=27.47 ps=27.47
-xp1load out out rail well sky130_fd_pr__pfet_01v8 w=37.5 l=0.15 nf=15 ad=10.9 as=10.9 pd=46.22 ps=46.22
+xn1load out out vss vss sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.25 nf=13 ad=4.71 as=4.71 pd=23.81 ps=23.81
+xp1load out out rail well sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 nf=13 ad=9.42 as=9.42 pd=40.06 ps=40.06
 
 * PMOS well bias, the buffer's divider on the switched rail
 xrtop1 rail rtop1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.24

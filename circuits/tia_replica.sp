@@ -53,9 +53,10 @@ xrbot11 rbot10 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=20.33
 xcwell rail well sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input dummy
-* 540 fF stands for the photodiode (490 fF) and the quarter of the core's stage 1 gate
-* (about 30 fF) that the replica lacks, plus the 20 fF more wiring estimated on in than
-* on rin, so both inputs carry the same capacitance. The bottom plate is in, which lets
-* in reach the plate's contact bar beside R_F.
-xcdummy vss in sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25
+* The core's input carries the photodiode (490 fF), 20 fF more wire estimate than rin
+* and the quarter of the stage 1 gate that the replica lacks (about 30 fF), 540 fF in all.
+* The drawn dummy's bottom plate and lead add about 26 fF of their own over the core's
+* input wiring, so the MIM itself is 514 fF. Its bottom plate is in, which lets in reach
+* the plate's contact bar beside R_F.
+xcdummy vss in sky130_fd_pr__cap_mim_m3_1 w=15.85 l=15.85
 .ends

@@ -25,9 +25,9 @@ set vss_line [expr {$supply_line + 1.0}]
 set rail_line [expr {$vss_line + 1.0}]
 set vreg_line [expr {$rail_line + 1.0}]
 fingers buffer_replica_n1 $nmos 33 $centre $band_drive_n left $line_in $out_line $supply_line
-fingers buffer_replica_n1load $nmos 15 $centre $band_load_n right $out_line $out_line $supply_line
+fingers buffer_replica_n1load $nmos 13 $centre $band_load_n right $out_line $out_line $supply_line
 fingers buffer_replica_p1 $pmos 33 $centre $band_drive_p left $line_in $out_line $supply_line
-fingers buffer_replica_p1load $pmos 15 $centre $band_load_p right $out_line $out_line $supply_line
+fingers buffer_replica_p1load $pmos 13 $centre $band_load_p right $out_line $out_line $supply_line
 
 # signal and supply lines on m3
 set pad_n [expr {[dict get $nmos w] / 2.0 + [dict get $nmos gate]}]

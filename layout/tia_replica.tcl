@@ -122,7 +122,7 @@ via via3 $rf_x [expr {[lindex $strap_vss 0] + 1.0}] 0 0 y
 
 # Input dummy left of R_F. Its bottom plate is in, reached on m4 from R_F's lower contact
 # at the plate's contact bar, and its top plate drops to the vss strap.
-set dummy_size 16.25
+set dummy_size 15.85
 set dummy_half [expr {$dummy_size / 2.0 + 0.93}]
 set dummy_x [expr {$rf_x - 2.255 - 0.8 - $dummy_half}]
 set dummy_y [expr {$rf_y + 1.0}]
