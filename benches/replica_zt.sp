@@ -51,8 +51,6 @@ let zt = 20 * log10(zt_main)
 echo "zt_main_dbohm = $&zt"
 let error = 100 * (zt_replica / zt_main - 1)
 echo "zt_error_pct = $&error"
-let offset = 1000 * (v(ref) - (op1.out_idle + v(out)) / 2)
-echo "threshold_offset_mv = $&offset"
 let current = -1000 * i(vdd)
 echo "i_vdd_ma = $&current"
 .endc
