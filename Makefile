@@ -18,7 +18,7 @@ build/selftest.vvp: rtl/selftest.sv
 
 # TIA core and buffer drawn from the kit's device generators
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/tia_core.gds build/layout/tia_buffer.gds
+LAYOUTS := build/layout/tia_core.gds build/layout/tia_buffer.gds build/layout/comparator.gds
 
 layout: $(LAYOUTS)
 
@@ -29,7 +29,7 @@ build/layout/%.gds: layout/%.tcl
 
 # doc/tia_core_layout.png and doc/tia_buffer_layout.png are generated here and committed
 pictures: layout
-	for cell in tia_core tia_buffer; do \
+	for cell in tia_core tia_buffer comparator; do \
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 deps:

@@ -1,0 +1,514 @@
+# comparator layout, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+
+set top comparator
+set gds build/layout/$top.gds
+
+source layout/draw.tcl
+
+load $top -silent
+
+# device kinds: generator, finger width and length, finger pitch, gate contact offset
+proc kind {generator w l} {
+    set pitch [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}]
+    set gate [expr {[string match *pfet* $generator] ? 0.32 : 0.275}]
+    return [list generator sky130_fd_pr__$generator w $w l $l pitch $pitch gate $gate]
+}
+set p_off [kind pfet_01v8 0.42 0.15]
+set p_mirror [kind pfet_01v8 2 1]
+set p_tail [kind pfet_01v8 4 1]
+set p_input [kind pfet_01v8_lvt 5 0.5]
+set p_clock [kind pfet_01v8 4 0.15]
+set p_switch [kind pfet_01v8_lvt 6 0.35]
+set p_latch [kind pfet_01v8_lvt 3.5 0.35]
+set p_cross [kind pfet_01v8_lvt 4 0.35]
+set p_set [kind pfet_01v8 0.5 0.15]
+set p_out [kind pfet_01v8 2.5 0.15]
+set p_keep [kind pfet_01v8 0.42 0.5]
+set n_switch [kind nfet_01v8 0.5 0.15]
+set n_equal [kind nfet_01v8 1.1 0.15]
+set n_load [kind nfet_01v8_lvt 2 1]
+set n_cross [kind nfet_01v8_lvt 0.6 1]
+set n_clock [kind nfet_01v8 2 0.15]
+set n_latch [kind nfet_01v8_lvt 2 0.15]
+set n_set [kind nfet_01v8_lvt 1 0.15]
+set n_keep [kind nfet_01v8 0.42 0.5]
+
+# Common-centroid pair: fingers A A B B B B A A between two dummies, one source for all.
+# A drains meet on a bar at the strip tops and B drains on a second bar below it. A gates
+# join on the upper gate row and B gates on the lower one. Every line is to the right.
+proc pair {cell kind x0 y0 gate_a gate_b drain_a drain_b source_x} {
+    set n 10
+    set pitch [dict get $kind pitch]
+    set half [expr {[dict get $kind w] / 2.0}]
+    set pad [expr {$half + [dict get $kind gate]}]
+    place $cell [dict get $kind generator] [list w [dict get $kind w] l [dict get $kind l] \
+        nf $n guard 1 viagt 100 viadrn 100 viasrc +40] $x0 $y0
+
+    # drains and sources
+    set bar 0.4
+    set top [expr {$y0 + $half - 0.035}]
+    set bottom [expr {$y0 - $half + 0.035}]
+    set left [expr {$x0 - $n / 2.0 * $pitch}]
+    set right [expr {$x0 + $n / 2.0 * $pitch}]
+    set low [expr {$top - 0.6 - $bar / 2}]
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$left + $j * $pitch}]
+        if {$j == 2 || $j == 8} {
+            via via1 $x [expr {$top - $bar / 2}] 0 $bar
+        } elseif {$j == 4 || $j == 6} {
+            via via1 $x $low 0 $bar
+        } else {
+            via via1 $x [expr {$bottom + $bar / 2}] 0 $bar
+        }
+    }
+    rect metal2 [expr {$left + 2 * $pitch - 0.16}] [expr {$top - $bar}] [expr {$drain_a + 0.14}] $top
+    via via2 $drain_a [expr {$top - $bar / 2}] 0 $bar x
+    rect metal2 [expr {$left + 4 * $pitch - 0.16}] [expr {$low - $bar / 2}] [expr {$drain_b + 0.14}] [expr {$low + $bar / 2}]
+    via via2 $drain_b $low 0 $bar x
+    rect metal2 [expr {$left - 0.16}] $bottom [expr {$source_x + 0.14}] [expr {$bottom + $bar}]
+    via via2 $source_x [expr {$bottom + $bar / 2}] 0 $bar x
+
+    # gate rows
+    set finger {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend finger [expr {$left + ($k + 0.5) * $pitch}]
+    }
+    set upper [expr {$y0 + $pad}]
+    set lower [expr {$y0 - $pad}]
+    foreach {first last} {1 2 7 8} {
+        rect metal1 [expr {[lindex $finger $first] - 0.145}] [expr {$upper - 0.115}] \
+            [expr {[lindex $finger $last] + 0.145}] [expr {$upper + 0.115}]
+        via via1 [lindex $finger $first] [expr {$upper + 0.015}] 0 0 x
+    }
+    rect metal1 [expr {[lindex $finger 3] - 0.145}] [expr {$lower - 0.115}] \
+        [expr {[lindex $finger 6] + 0.145}] [expr {$lower + 0.115}]
+
+    # The other end of every finger has a contact too: cover those pads so that they keep
+    # the minimum m1 area.
+    foreach {first last} {1 2 7 8} {
+        rect metal1 [expr {[lindex $finger $first] - 0.145}] [expr {$lower - 0.115}] \
+            [expr {[lindex $finger $last] + 0.145}] [expr {$lower + 0.115}]
+    }
+    rect metal1 [expr {[lindex $finger 3] - 0.145}] [expr {$upper - 0.115}] \
+        [expr {[lindex $finger 6] + 0.145}] [expr {$upper + 0.115}]
+    via via1 [lindex $finger 6] [expr {$lower - 0.015}] 0 0 x
+    rect metal2 [lindex $finger 1] [expr {$upper + 0.015 - 0.13}] $gate_a [expr {$upper + 0.015 + 0.13}]
+    via via2 $gate_a [expr {$upper + 0.015}] 0 0 x
+    rect metal2 [lindex $finger 6] [expr {$lower - 0.015 - 0.13}] $gate_b [expr {$lower - 0.015 + 0.13}]
+    via via2 $gate_b [expr {$lower - 0.015}] 0 0 x
+
+    # dummy gates to the outer sources
+    dummy_ties $kind $left $right $y0
+
+    # guard ring top side up to m2
+    set ring [expr {$y0 + [ring_y $kind]}]
+    set span [expr {[ring_x $kind 8] - 0.45}]
+    via via1 $x0 $ring [expr {2 * $span}] 0 x
+}
+
+# Dummy gates to the outer sources at both ends of both dummies. Above L = 0.26 um the
+# generator contacts every finger at both ends, and the pads left over are too small.
+proc dummy_ties {kind left right y0} {
+    set pitch [dict get $kind pitch]
+    set half [expr {[dict get $kind w] / 2.0}]
+    set pad [expr {$half + [dict get $kind gate]}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y0 - $pad - 0.115}] [expr {$left + 0.115}] [expr {$y0 + $half}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y0 - $pad - 0.115}] [expr {$left + 0.5 * $pitch + 0.145}] [expr {$y0 - $pad + 0.115}]
+    rect metal1 [expr {$right - 0.115}] [expr {$y0 - $half}] [expr {$right + 0.115}] [expr {$y0 + $pad + 0.115}]
+    rect metal1 [expr {$right - 0.5 * $pitch - 0.145}] [expr {$y0 + $pad - 0.115}] [expr {$right + 0.115}] [expr {$y0 + $pad + 0.115}]
+    if {[dict get $kind l] > 0.26} {
+        rect metal1 [expr {$left - 0.115}] [expr {$y0 + $half - 0.1}] [expr {$left + 0.115}] [expr {$y0 + $pad + 0.115}]
+        rect metal1 [expr {$left - 0.115}] [expr {$y0 + $pad - 0.115}] [expr {$left + 0.5 * $pitch + 0.145}] [expr {$y0 + $pad + 0.115}]
+        rect metal1 [expr {$right - 0.115}] [expr {$y0 - $pad - 0.115}] [expr {$right + 0.115}] [expr {$y0 - $half + 0.1}]
+        rect metal1 [expr {$right - 0.5 * $pitch - 0.145}] [expr {$y0 - $pad - 0.115}] [expr {$right + 0.115}] [expr {$y0 - $pad + 0.115}]
+    }
+}
+
+# Gate rows over every real finger at both ends, for lengths where both ends are contacted
+proc gate_rows {kind fingers x0 y0} {
+    if {[dict get $kind l] < 0.26} return
+    set pitch [dict get $kind pitch]
+    set pad [expr {[dict get $kind w] / 2.0 + [dict get $kind gate]}]
+    set left [expr {$x0 - ($fingers + 2) / 2.0 * $pitch}]
+    set first [expr {$left + 1.5 * $pitch}]
+    set last [expr {$left + ($fingers + 0.5) * $pitch}]
+    foreach y [list [expr {$y0 + $pad}] [expr {$y0 - $pad}]] {
+        rect metal1 [expr {$first - 0.145}] [expr {$y - 0.115}] [expr {$last + 0.145}] [expr {$y + 0.115}]
+    }
+}
+
+# A device wired to m3 lines at any x, over the device or beside it. Bars span every strip
+# of theirs and reach the line, and dir (1 or -1) picks the finger that the gate stubs
+# leave from, the last or the first.
+# Two-finger devices under about 1 um wide have no room for both a drain bar and a source
+# bar over the diffusion: only the drain bar is drawn, and the sources reach the guard ring
+# on m1 (the source must then be the ring's supply). The outer strips run to the bottom and
+# top sides of the ring, and each inner source strip is joined to its outer neighbour.
+proc fet {cell kind fingers x0 y0 dir gate_x drain_x source_x} {
+    set narrow [expr {[dict get $kind w] < 1.01}]
+    set n [expr {$fingers + 2}]
+    set pitch [dict get $kind pitch]
+    set half [expr {[dict get $kind w] / 2.0}]
+    set pad [expr {$half + [dict get $kind gate]}]
+    set ring [ring_y $kind]
+    set ring_bottom [expr {$narrow ? 100 : 0}]
+    place $cell [dict get $kind generator] [list w [dict get $kind w] l [dict get $kind l] \
+        nf $n guard 1 viagt 100 viagb $ring_bottom viadrn -40 viasrc +40] $x0 $y0
+
+    # drains, and sources unless narrow
+    set bar [expr {[dict get $kind w] < 0.6 ? 0.26 : 0.4}]
+    set top [expr {$y0 + $half - 0.035}]
+    set bottom [expr {$y0 - $half + 0.035}]
+    set left [expr {$x0 - $n / 2.0 * $pitch}]
+    set right [expr {$x0 + $n / 2.0 * $pitch}]
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$left + $j * $pitch}]
+        if {$j % 2 == 0 && $j > 0 && $j < $n} {
+            via via1 $x [expr {$top - $bar / 2}] 0 $bar
+        } elseif {!$narrow} {
+            via via1 $x [expr {$bottom + $bar / 2}] 0 $bar
+        }
+    }
+    set first_drain [expr {$left + 2 * $pitch}]
+    set last_drain [expr {$right - 2 * $pitch}]
+    rect metal2 [expr {min($first_drain - 0.16, $drain_x - 0.14)}] [expr {$top - $bar}] \
+        [expr {max($last_drain + 0.16, $drain_x + 0.14)}] $top
+    via via2 $drain_x [expr {$top - $bar / 2}] 0 $bar x
+    if {$narrow} {
+        rect metal1 [expr {$left - 0.115}] $bottom [expr {$left + $pitch + 0.115}] [expr {$bottom + 0.23}]
+        rect metal1 [expr {$right - $pitch - 0.115}] $bottom [expr {$right + 0.115}] [expr {$bottom + 0.23}]
+        rect metal1 [expr {$left - 0.115}] [expr {$y0 - $ring}] [expr {$left + 0.115}] $y0
+        rect metal1 [expr {$right - 0.115}] $y0 [expr {$right + 0.115}] [expr {$y0 + $ring}]
+    } else {
+        rect metal2 [expr {min($left - 0.16, $source_x - 0.14)}] $bottom \
+            [expr {max($right + 0.16, $source_x + 0.14)}] [expr {$bottom + $bar}]
+        via via2 $source_x [expr {$bottom + $bar / 2}] 0 $bar x
+    }
+
+    # Gate rows. Below L = 0.26 um odd fingers are contacted above and even fingers below.
+    set first [expr {$left + 1.5 * $pitch}]
+    set last [expr {$right - 2.5 * $pitch}]
+    if {[dict get $kind l] < 0.26} {
+        rect metal1 [expr {$first - 0.145}] [expr {$y0 + $pad - 0.115}] [expr {$last + 0.145}] [expr {$y0 + $pad + 0.115}]
+        rect metal1 [expr {$first + $pitch - 0.145}] [expr {$y0 - $pad - 0.115}] [expr {$last + $pitch + 0.145}] [expr {$y0 - $pad + 0.115}]
+    } else {
+        gate_rows $kind $fingers $x0 $y0
+    }
+    set upper [expr {$dir > 0 ? $last : $first}]
+    set lower [expr {$upper + $pitch}]
+    set stub_top [expr {$y0 + $pad + 0.015}]
+    set stub_bottom [expr {$y0 - $pad - 0.015}]
+    via via1 $upper $stub_top 0 0 x
+    via via1 $lower $stub_bottom 0 0 x
+    rect metal2 $upper [expr {$stub_top - 0.13}] $gate_x [expr {$stub_top + 0.13}]
+    rect metal2 $lower [expr {$stub_bottom - 0.13}] $gate_x [expr {$stub_bottom + 0.13}]
+    via via2 $gate_x $stub_top 0 0 x
+    via via2 $gate_x $stub_bottom 0 0 x
+
+    dummy_ties $kind $left $right $y0
+
+    # guard ring top side up to m2
+    via via1 $x0 [expr {$y0 + $ring}] [expr {2 * ([ring_x $kind $fingers] - 0.45)}] 0 x
+}
+
+# A channel of m3 lines at pitch, first net at x
+proc channel {name x nets {pitch 1.0}} {
+    global lines
+    foreach net $nets {
+        dict set lines $name $net $x
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$x - $pitch}]
+}
+
+# note a connection on a line, so that the line spans its connections only
+proc touch {name net y} {
+    global spans
+    if {[dict exists $spans $name $net]} {
+        lassign [dict get $spans $name $net] low high
+        dict set spans $name $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set spans $name $net [list $y $y]
+    }
+}
+
+proc stack_half {devices} {
+    set half 0
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} continue
+        if {[lindex $entry 0] eq "pair"} {
+            set width [ring_x [set ::[lindex $entry 2]] 8]
+        } else {
+            set width [ring_x [set ::[lindex $entry 1]] [lindex $entry 2]]
+        }
+        set half [expr {max($half, $width + 0.085)}]
+    }
+    return $half
+}
+
+# Devices stacked upwards at x centre, wired into channel name on side dir, each guard ring
+# tied to vdd or vss. An entry is a device (cell kind fingers gate drain source), a pair
+# (pair cell kind gate_a gate_b drain_a drain_b source) or a gap (gap height). Returns the
+# top of the stack.
+proc stack {name centre dir devices} {
+    global lines
+    set line [dict get $lines $name]
+    set y 0.0
+    set previous 0.0
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} {
+            set y [expr {$y + [lindex $entry 1]}]
+            continue
+        }
+        if {[lindex $entry 0] eq "pair"} {
+            lassign $entry - cell kind gate_a gate_b drain_a drain_b source
+            set kind [set ::$kind]
+            set y [expr {$y + $previous + [ring_y $kind] + 0.6}]
+            pair $cell $kind $centre $y [dict get $line $gate_a] [dict get $line $gate_b] \
+                [dict get $line $drain_a] [dict get $line $drain_b] [dict get $line $source]
+            set nets [list $gate_a $gate_b $drain_a $drain_b $source]
+        } else {
+            lassign $entry cell kind fingers gate drain source
+            set kind [set ::$kind]
+            set y [expr {$y + $previous + [ring_y $kind] + 0.6}]
+            fet $cell $kind $fingers $centre $y $dir [dict get $line $gate] [dict get $line $drain] \
+                [dict get $line $source]
+            set nets [list $gate $drain $source]
+        }
+        set half [expr {[dict get $kind w] / 2.0}]
+        set pad [expr {$half + [dict get $kind gate]}]
+        foreach net $nets {
+            touch $name $net [expr {$y - $pad}]
+            touch $name $net [expr {$y + $pad}]
+        }
+        set supply [expr {[string match *pfet* [dict get $kind generator]] ? "vdd" : "vss"}]
+        set x_supply [dict get $line $supply]
+        set ring [expr {$y + [ring_y $kind]}]
+        rect metal2 $centre [expr {$ring - 0.13}] [expr {$x_supply + ($x_supply > $centre ? 0.14 : -0.14)}] \
+            [expr {$ring + 0.13}]
+        via via2 $x_supply $ring 0 0 x
+        touch $name $supply $ring
+        set previous [ring_y $kind]
+    }
+    return [expr {$y + $previous}]
+}
+
+# Floor plan from the left: bias resistor and its lines, preamp PMOS, preamp channels,
+# preamp NMOS, latch PMOS, latch channels, latch NMOS. PMOS stacks wire to their right and
+# NMOS stacks to their left. Each side has its own half of the channel, so that bars from
+# the two sides never cross, and a net used by both sides is jumpered across on m4.
+set lines {}
+set spans {}
+
+# bias resistor: eight 0.35 um segments joined at alternate ends, pbias and bfoot at the top
+set segments 8
+set length 23.44
+set resistor_x 4.0
+set resistor_y [expr {$length / 2.0 + 3.2}]
+place comparator_bias sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $segments guard 1 viagb 100] \
+    $resistor_x $resistor_y
+set head_top [expr {$resistor_y + $length / 2.0 + 1.0}]
+set head_bottom [expr {$resistor_y - $length / 2.0 - 1.0}]
+set segment_x {}
+for {set k 0} {$k < $segments} {incr k} {
+    lappend segment_x [expr {$resistor_x + ($k - ($segments - 1) / 2.0) * 0.83}]
+}
+for {set k 1} {$k < $segments} {incr k} {
+    set row [expr {$k % 2 ? $head_bottom : $head_top}]
+    rect metal1 [expr {[lindex $segment_x [expr {$k - 1}]] - 0.125}] [expr {$row - 0.3}] \
+        [expr {[lindex $segment_x $k] + 0.125}] [expr {$row + 0.3}]
+}
+set end [channel bias [expr {$resistor_x + $segments * 0.83 / 2.0 + 1.2}] {vss pbias bfoot}]
+foreach {net y segment} [list pbias [expr {$head_top + 0.6}] 0 bfoot [expr {$head_top - 0.5}] end] {
+    set x [dict get $lines bias $net]
+    via via1 [lindex $segment_x $segment] $y 0 0 x
+    rect metal2 [lindex $segment_x $segment] [expr {$y - 0.13}] [expr {$x + 0.14}] [expr {$y + 0.13}]
+    via via2 $x $y 0 0 x
+    touch bias $net $y
+}
+set ring [expr {$resistor_y - $length / 2.0 - 2.645}]
+via via1 $resistor_x $ring 0 0 x
+rect metal2 $resistor_x [expr {$ring - 0.13}] [expr {[dict get $lines bias vss] + 0.14}] [expr {$ring + 0.13}]
+via via2 [dict get $lines bias vss] $ring 0 0 x
+touch bias vss $ring
+
+# preamp: bias, tail in two halves and the common-centroid input pair on the left, the
+# bias switch and the loads mirrored about the middle on the right
+set preamp_p {
+    {comparator_off p_off 2 test pbias vdd}
+    {comparator_mirror p_mirror 2 pbias pbias vdd}
+    {comparator_tail1 p_tail 8 pbias ptail vdd}
+    {comparator_tail2 p_tail 8 pbias ptail vdd}
+    {pair comparator_input p_input inp inn ap an ptail}
+}
+set preamp_n {
+    {comparator_on n_switch 2 test bfoot vss}
+    {comparator_load_p n_load 2 ap ap vss}
+    {comparator_cross_p n_cross 2 an ap vss}
+    {comparator_cross_n n_cross 2 ap an vss}
+    {comparator_load_n n_load 2 an an vss}
+}
+set half [stack_half $preamp_p]
+set preamp_p_left [expr {$end + 1.5}]
+set centre [expr {$preamp_p_left + $half}]
+set end [channel preamp_p [expr {$centre + $half + 0.7}] {vdd pbias inp inn ptail an ap test}]
+set end [channel preamp_n [expr {$end + 1.0}] {test ap an bfoot vss}]
+set preamp_p_top [stack preamp_p $centre 1 $preamp_p]
+set half [stack_half $preamp_n]
+set centre [expr {$end + 0.7 + $half}]
+stack preamp_n $centre -1 $preamp_n
+
+# Latch: two mirrored halves, each with its m3 lines at 0.7 um over its own devices, so
+# that no bar is longer than a half is wide. The clock inverter and the tail switch are
+# split between the halves. The PMOS rows share one n-well, with the clock inverter's NMOS
+# just below it and the rows on outp and outn just above it. A supply line runs between outp
+# and outn, and ap and an keep clear of the latch's switching lines, because coupling there
+# acts twice in the regeneration or leaves the last decision on the preamp.
+set latch_l {
+    {comparator_clock_nl n_clock 2 clk clkb vss}
+    {gap 1.2}
+    {comparator_clock_pl p_clock 2 clk clkb vdd}
+    {comparator_switch_l p_switch 4 clkb tail vdd}
+    {comparator_input_l p_latch 8 an xp tail}
+    {comparator_keep_pl p_keep 2 doutb dout vdd}
+    {comparator_q_p p_out 2 setb dout vdd}
+    {comparator_set_p p_set 2 outp setb vdd}
+    {comparator_cross_pl p_cross 2 outp outn xp}
+    {gap 1.2}
+    {comparator_cross_nl n_latch 2 outp outn vss}
+    {comparator_reset_l n_switch 2 clkb outp vss}
+    {comparator_equal_l n_equal 2 outp ap an}
+    {comparator_set_n n_set 2 outp setb vss}
+    {comparator_q_n n_set 2 outn dout vss}
+    {comparator_keep_nl n_keep 2 doutb dout vss}
+}
+set mirror {doutb dout dout doutb outp outn outn outp xp xn setb resetb an ap ap an}
+set latch_r {}
+foreach entry $latch_l {
+    if {[lindex $entry 0] eq "gap"} {
+        lappend latch_r $entry
+    } else {
+        lassign $entry cell kind fingers gate drain source
+        set cell [string map {_pl _pr _l _r _nl _nr set_p reset_p q_p qb_p set_n reset_n q_n qb_n} $cell]
+        lappend latch_r [list $cell $kind $fingers [string map $mirror $gate] [string map $mirror $drain] \
+            [string map $mirror $source]]
+    }
+}
+set left_order {clkb tail outp vdd outn xp setb doutb dout clk vss an ap}
+set right_order {}
+foreach net $left_order {
+    set right_order [linsert $right_order 0 [string map $mirror $net]]
+}
+set half [stack_half $latch_l]
+set span [expr {([llength $left_order] - 1) * 0.7}]
+set width [expr {max(2 * $half, $span + 0.4)}]
+set latch_left [expr {$centre + [stack_half $preamp_n] + 2.0}]
+set centre_l [expr {$latch_left + $width / 2.0}]
+set centre_r [expr {$centre_l + $width + 1.0}]
+channel latch_l [expr {$centre_l - $span / 2.0}] $left_order 0.7
+channel latch_r [expr {$centre_r - $span / 2.0}] $right_order 0.7
+set latch_top [stack latch_l $centre_l 1 $latch_l]
+stack latch_r $centre_r -1 $latch_r
+set right_end [expr {$centre_r + $width / 2.0}]
+# the latch's PMOS rows, for its n-well
+set y 0.0
+set previous 0.0
+set well {}
+foreach entry $latch_l {
+    if {[lindex $entry 0] eq "gap"} {
+        set y [expr {$y + [lindex $entry 1]}]
+        continue
+    }
+    set kind [set [lindex $entry 1]]
+    set y [expr {$y + $previous + [ring_y $kind] + 0.6}]
+    set previous [ring_y $kind]
+    if {[string match *pfet* [dict get $kind generator]]} {
+        lappend well [expr {$y - $previous}] [expr {$y + $previous}]
+    }
+}
+
+# one n-well over each PMOS stack
+rect nwell [expr {$preamp_p_left - 0.3}] 0 [expr {[dict get $lines preamp_p vdd] - 0.4}] [expr {$preamp_p_top + 0.6}]
+rect nwell [expr {$latch_left - 0.3}] [expr {[tcl::mathfunc::min {*}$well] - 0.5}] [expr {$right_end + 0.3}] \
+    [expr {[tcl::mathfunc::max {*}$well] + 0.6}]
+
+# Straps on m4 below the stacks for the nets that leave a channel, supplies widest
+set strap_y -1.0
+foreach net {ap an pbias bfoot vdd vss} {
+    set width [expr {$net in {vss vdd} ? 1.2 : 0.4}]
+    set y [expr {$strap_y - $width / 2.0}]
+    dict set strap_of $net $y
+    set xs {}
+    dict for {name line} $lines {
+        if {[dict exists $line $net]} {
+            set x [dict get $line $net]
+            lappend xs $x
+            via via3 $x $y 0 0 y
+            touch $name $net $y
+        }
+    }
+    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - $width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + $width / 2.0}]
+    set strap_y [expr {$strap_y - $width - 0.5}]
+}
+
+# m4 jumpers across each channel, one height per net, inside both lines' spans where they
+# overlap
+set taken {}
+foreach {side net} {preamp test latch outp latch outn latch clk latch clkb latch tail latch dout \
+        latch doutb} {
+    set a [expr {$side eq "latch" ? "latch_l" : "preamp_p"}]
+    set b [expr {$side eq "latch" ? "latch_r" : "preamp_n"}]
+    lassign [dict get $spans $a $net] low_p high_p
+    lassign [dict get $spans $b $net] low_n high_n
+    set y [expr {(max($low_p, $low_n) + min($high_p, $high_n)) / 2.0}]
+    while {[lsearch -exact $taken [format %.1f $y]] >= 0 || [lsearch -exact $taken [format %.1f [expr {$y - 0.5}]]] >= 0
+            || [lsearch -exact $taken [format %.1f [expr {$y + 0.5}]]] >= 0} {
+        set y [expr {$y + 0.5}]
+    }
+    lappend taken [format %.1f $y]
+    set x_p [dict get $lines $a $net]
+    set x_n [dict get $lines $b $net]
+    via via3 $x_p $y 0 0 y
+    via via3 $x_n $y 0 0 y
+    rect metal4 [expr {$x_p - 0.2}] [expr {$y - 0.2}] [expr {$x_n + 0.2}] [expr {$y + 0.2}]
+    touch $a $net $y
+    touch $b $net $y
+}
+
+# m3 lines over their connections
+dict for {name line} $lines {
+    dict for {net x} $line {
+        lassign [dict get $spans $name $net] low high
+        rect metal3 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
+    }
+}
+
+# ports, and labels on the inner nets that the benches probe
+set index 1
+foreach {net name} {clk latch_r inp preamp_p inn preamp_p dout latch_l test preamp_p vdd - vss -} {
+    if {$name eq "-"} {
+        set x [expr {[dict get $lines latch_r $net] + 0.4}]
+        set y [dict get $strap_of $net]
+        pin $net metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] $index
+    } else {
+        set x [dict get $lines $name $net]
+        set low [lindex [dict get $spans $name $net] 0]
+        pin $net metal3 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$low + 0.1}] $index
+    }
+    incr index
+}
+foreach {net name} {ap latch_l an latch_l outp latch_l outn latch_l ptail preamp_p} {
+    set x [dict get $lines $name $net]
+    lassign [dict get $spans $name $net] low high
+    set y [expr {($low + $high) / 2.0}]
+    box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+    label $net c metal3
+}
+
+select top cell
+puts "comparator: [join [lrange [box values] 0 3]] size [box width] x [box height]"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
