@@ -247,7 +247,7 @@ proc stack_half {devices} {
     return $half
 }
 
-# Devices stacked upwards at x centre, wired into channel name on side dir, each guard ring
+# Devices stacked upwards at x centre, wired into the lines of channel name, each guard ring
 # tied to vdd or vss. An entry is a device (cell kind fingers gate drain source), a pair
 # (pair cell kind gate_a gate_b drain_a drain_b source) or a gap (gap height). Returns the
 # top of the stack.
@@ -294,10 +294,10 @@ proc stack {name centre dir devices} {
     return [expr {$y + $previous}]
 }
 
-# Floor plan from the left: bias resistor and its lines, preamp PMOS, preamp channels,
-# preamp NMOS, latch PMOS, latch channels, latch NMOS. PMOS stacks wire to their right and
-# NMOS stacks to their left. Each side has its own half of the channel, so that bars from
-# the two sides never cross, and a net used by both sides is jumpered across on m4.
+# Floor plan from the left: bias resistor and its lines, the preamp, then the latch's two
+# mirrored halves. The preamp's PMOS stack wires to its right and its NMOS stack to its left,
+# each into its own half of the channel between them, so that bars from the two sides never
+# cross. A net used by both sides is jumpered across on m4.
 set lines {}
 set spans {}
 
