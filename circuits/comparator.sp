@@ -38,8 +38,9 @@ xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * latch input pair, the preamp swaps polarity
-* At 12 um it held the preamp's memory down but missed 0.5 ns at 5 mV into the flip-flop with
-* the drawn wiring. The equaliser now clears ap and an at every decision, so 28 um is safe.
+* At 12 um it took 519 ps at slow from 5 mV into the self-test's flip-flop, before any wiring.
+* The equaliser clears ap and an at every decision, so 28 um keeps the schematic's memory at
+* 1.5 mV at slow.
 xsp xp an tail vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xsn xn ap tail vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 
