@@ -19,7 +19,7 @@ build/selftest.vvp: rtl/selftest.sv
 # TIA core and buffer drawn from the kit's device generators
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/tia_core.gds build/layout/tia_buffer.gds build/layout/tia_replica.gds \
-  build/layout/buffer_replica.gds build/layout/injector.gds
+  build/layout/buffer_replica.gds build/layout/injector.gds build/layout/comparator.gds
 
 layout: $(LAYOUTS)
 
@@ -30,7 +30,7 @@ build/layout/%.gds: layout/%.tcl
 
 # doc/CELL_layout.png of every drawn cell is generated here and committed
 pictures: layout
-	for cell in tia_core tia_buffer tia_replica buffer_replica injector; do \
+	for cell in tia_core tia_buffer tia_replica buffer_replica injector comparator; do \
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 deps:
