@@ -4,7 +4,7 @@
 * rail switch, on in test mode only
 xtestp testn test vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=6.16 ps=6.16
 xtestn testn test vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 nf=2 ad=0.725 as=0.725 pd=3.66 ps=3.66
-xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=900 l=0.15 nf=180 ad=261 as=261 pd=1049 ps=1049
+xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=900 l=0.15 nf=50 ad=261 as=261 pd=915 ps=915
 
 * three quarters of the tia_buffer fingers, with a lighter load
 * The chain is compressive at half the code current, so with the buffer's own 33/15

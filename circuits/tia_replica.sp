@@ -5,7 +5,7 @@
 * The inverter uses the core's finger widths so that it is drawn with the same device routine.
 xtestp testn test vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=6.16 ps=6.16
 xtestn testn test vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 nf=2 ad=0.725 as=0.725 pd=3.66 ps=3.66
-xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=290 as=290 pd=1165 ps=1165
+xheader rail testn vreg vreg sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=50 ad=290 as=290 pd=1015 ps=1015
 
 * feedback
 xrf fb in vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.6  ; the core's R_F, so both track

@@ -68,9 +68,8 @@ foreach band [list $band_drive_p $band_load_p] {
 rect nwell [expr {$ring_left - 0.5}] [expr {$band_drive_p - [ring_y $pmos] - 0.6}] \
     [expr {$out_line - 0.4}] [expr {$band_load_p + [ring_y $pmos] + 0.6}]
 
-# Rail switch below the vss strap, two header rows of 90 fingers. The rail line rises
-# from the header's drains to the rail strap.
-lassign [rail_switch buffer_replica 2 90 $rail_line $vreg_line [expr {[lindex $strap_vss 0] - 0.6}] $strap_vss] \
+# Rail switch below the vss strap, one header row of 50 fingers of 18 um
+lassign [rail_switch buffer_replica 1 50 18 $rail_line $vreg_line [expr {[lindex $strap_vss 0] - 0.6}] $strap_vss] \
     test_line test_y strap_vreg rail_bottom
 rect metal3 [expr {$rail_line - 0.2}] $rail_bottom [expr {$rail_line + 0.2}] [lindex $strap_rail 1]
 

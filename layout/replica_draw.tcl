@@ -75,14 +75,14 @@ proc fingers {cell kind count x0 y0 side gate_x drain_x source_x} {
 }
 
 # Rail switch below the block: an inverter of test on vreg and a PMOS header in rows of
-# 5 um fingers from vreg to the rail line. The header's lines sit at rail_line and
+# wide fingers from vreg to the rail line. The header's lines sit at rail_line and
 # vreg_line to its right, the inverter's column to its left, and everything lies below
 # top. A vreg strap on m4 closes it at the bottom; the inverter's vss line rises to
 # strap_vss. Returns the test line's x and middle, the vreg strap and the lowest y of
 # the header.
-proc rail_switch {prefix rows fingers rail_line vreg_line top strap_vss} {
+proc rail_switch {prefix rows fingers width rail_line vreg_line top strap_vss} {
     global nmos pmos
-    set header {generator sky130_fd_pr__pfet_01v8 w 5 l 0.15 pitch 0.48 gate 0.32}
+    set header [list generator sky130_fd_pr__pfet_01v8 w $width l 0.15 pitch 0.48 gate 0.32]
     set header_half [expr {[ring_x $header $fingers] + 0.085}]
     set header_x [expr {$rail_line - 0.7 - $header_half}]
     set ring_header [ring_y $header]

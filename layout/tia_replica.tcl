@@ -138,9 +138,9 @@ set right_end [expr {$vreg_line + 0.5}]
 rect metal4 $left_end [lindex $strap_vss 0] $right_end [lindex $strap_vss 1]
 rect metal4 [expr {$rf_x - 2.5}] [lindex $strap_rail 0] $right_end [lindex $strap_rail 1]
 
-# Rail switch below the vss strap, two header rows of 100 fingers. The rail line rises
-# from the header's drains to the rail strap.
-lassign [rail_switch tia_replica 2 100 $rail_line $vreg_line [expr {[lindex $strap_vss 0] - 0.6}] $strap_vss] \
+# Rail switch below the vss strap, one header row of 50 fingers of 20 um. Wide fingers keep
+# the extracted device count, and with it the self-test bench's time, down.
+lassign [rail_switch tia_replica 1 50 20 $rail_line $vreg_line [expr {[lindex $strap_vss 0] - 0.6}] $strap_vss] \
     test_line test_y strap_vreg rail_bottom
 rect metal3 [expr {$rail_line - 0.2}] $rail_bottom [expr {$rail_line + 0.2}] [lindex $strap_rail 1]
 via via3 $rail_line [expr {[lindex $strap_rail 1] - 1.0}] 0 0 y

@@ -93,6 +93,8 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **First level loop too slow.** With a 5 uA OTA and 0.2 pF on the follower's gate, `dump` jumped by about 50 mV at each bit and took over 10 ns to return. With 10 uA and 50 fF it returns within 13 mV of `in` 4 ns after a bit at `slow_lowrc`, and its step response overshoots by less than 0.7% (`injector_dc`).
 
+**Layout.** `layout/injector.tcl` draws the block at 241.8 by 66.7 um. The unit sinks (4/2 um in two 2 um fingers, each with a 4/0.5 um cascode beside it) sit in one main row in the mirrored order `3 2 3 1 3 2 3 r 0 3 2 3 1 3 2 3`, so every bit and the reference share one centroid, with two dump sinks and a dummy at each end. The half-weight copy has its own row below in the same order at half size. The steering pairs sit beside the rows with their `in` sides grouped, which keeps `in` short between the OTA input and its switches. Every net runs on an m3 track along its row, and `in` and `rin` take the tracks nearest the devices. The first extraction gave a code-12 step of 37.4 uA at `in` against 39.8 uA on the schematic, because bit lines ran beside the follower's gate and kicked it at every edge. The logic tracks now lie beyond the analog ones with a free track between, and the extracted error of code 12 is -0.7% (`signoff run signoff/injector.toml`). The extraction also gave the wire estimates of `in` and `rin` in the channel top (23 and 4 fF).
+
 **Note on running the decks by hand.** `signoff` runs ngspice in its HSPICE compatibility mode. A deck run directly gave 597 ps where `signoff` gave 620 ps, until `set ngbehavior=hsa` went into `.spiceinit`.
 
 ## Mismatch
