@@ -23,9 +23,6 @@ vcode code_drive 0 dc 0
 .param screen_below = 1e9
 vscreen screen 0 {screen_below}
 
-* KLU for the extracted channel's matrix (this deck runs no .noise, which KLU breaks)
-.options klu
-
 .control
 save v(vdd) v(clk_cmp) v(xbench.bit3) v(ref) v(out) v(dout) v(screen)
 set wr_singlescale

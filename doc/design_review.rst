@@ -211,3 +211,75 @@ benches named in the design notes, on the schematic.
      - M7 sits in its own n-well tied to VG.
      - ``ldo_op`` at ``slow_lowrc``, 8 mA.
      - Met. I5 keeps 204 mV. No mismatch run of it was made.
+   * - X1
+     - A 53-sample mismatch run of ``decision`` at slow found a sample with 4 wrong decisions. Its threshold sat 34 mV toward the idle level, and a zero that crossed it 0.5 ns before the clock edge was still decided as one, because the preamp held the last bit. The threshold sigma was 8.4 mV at slow and 7.35 mV at ``slow_lowrc``, and ``decision_mismatch`` ran at tt only, with a 1010 pattern.
+     - serious
+     - The causes are fixed under X2 to X4 and Y1. ``decision`` sends the worst runs of PRBS-7 (seven ones, a lone zero, one, six zeros, a lone one), and the own row ``decision_mismatch_slow`` holds it at slow and ``slow_lowrc``.
+     - Rows ``decision_mismatch_slow`` (20 samples at slow and ``slow_lowrc``), ``decision_mismatch`` (20 at tt), ``decision_nominal`` (every corner).
+     - @@X1@@
+   * - X2
+     - The 0.8 pF band limit on ``out`` took the bandwidth at slow from 469 to 281 MHz and the self-test's worst zero at slow from 50 to 27 mV, for a stretch figure.
+     - serious
+     - The MIM is off ``out``. The post-amplifier will set the receiver's noise bandwidth, and until then the stretch row ``sensitivity`` is printed as it falls and listed as pending.
+     - Rows ``bandwidth``, ``prbs``, ``sensitivity``.
+     - @@X2@@
+   * - X3
+     - The replicas were schematics of multi-finger devices while the core is drawn one device a finger, so the kit's width-dependent corner shifts put the threshold 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs.
+     - serious
+     - ``tia_replica`` and ``buffer_replica`` are drawn with the core's and buffer's finger widths and style, with the MIM dummy on the input, and every channel row runs them extracted.
+     - ``prbs`` prints ``threshold_offset_mv`` at the five corners, and ``make crossings`` at sf (1.62 V, 0 C) and fs (1.98 V, 70 C); own configuration ``signoff/replica.toml``.
+     - @@X3@@
+   * - X4
+     - The comparator's preamp held the last bit: after a run of ones a zero needed about 9 mV of overdrive at slow.
+     - serious
+     - Either latch output, once high, shorts the preamp outputs until the latch resets, so each decision starts from zero.
+     - Own bench ``cmp_delay`` prints ``memory_mv``, the smallest overdrive decided right after seven bits of the other sign, at slow and ``slow_lowrc``.
+     - @@X4@@
+   * - X5
+     - At 8 mA (tt) the regulator's fast loop had 6 dB of gain margin at the super-source follower's resonance near 79 MHz, and ``vg``, ``x`` and ``y`` carried no wire estimate.
+     - serious
+     - Wire estimates of 60, 15 and 10 fF on ``vg``, ``x`` and ``y``, and a 4 kOhm poly resistor with a 4 pF MIM from ``y`` to ``vss`` that damps the resonance. ``ldo_loop`` prints the gain margin, and both margins at the channel's own load in test mode.
+     - Own row ``ldo_gain_margin`` (10 dB or more, worst of 0.1, 5 and 8 mA, every corner); planted fault ``ldo_damping_left_out``.
+     - @@X5@@
+   * - X6
+     - ``prbs`` took 9 min 56 s on an idle core at tt, a third of its time-out, and every run passed the time-out on a machine loaded twice over.
+     - moderate
+     - reltol 1e-3 with a 100 ps step (the margins move by under 0.02 mV against 1e-4 and 20 ps), the KLU solver, and the replicas' rail headers in 20 um fingers, which took a third of the extracted devices out.
+     - ``prbs`` at tt on one core, timed.
+     - @@X6@@
+   * - X7
+     - ``prbs`` and ``decision`` never ran at ss, 1.62 V, 70 C or ff, 1.62 V, 0 C, nor at sf and fs.
+     - moderate
+     - ``make crossings`` runs both benches, and the sf and fs points, after this revision.
+     - ``make crossings`` (``doc/crossings.md``).
+     - @@X7@@
+   * - X8
+     - ``tia_loop`` loaded the TIA with 100 fF only, not the channel's wire estimates and comparator input on ``out``.
+     - moderate
+     - The loops are opened at the ``fb`` ports inside the channel's own fixture, in test mode, so the margin belongs to the load that ships.
+     - Row ``tia_pm``.
+     - @@X8@@
+   * - X9
+     - Figures in this table and in the design notes no longer held (R2, R4, R8, V6, the noise, the buffer's gain).
+     - minor
+     - Each figure names its run and is taken from this revision's runs.
+     - This table, the README and the design notes.
+     - Fixed in this revision.
+   * - X10
+     - Supply current spreads about 10 to 1 from slow to fast because the inverters sit on a fixed rail, and only the typical power was given.
+     - minor
+     - The datasheet gives supply power at every corner, and the design notes say what the fast corner's current costs the regulator.
+     - Own stretch row ``power_corners`` (every corner, in use).
+     - @@X10@@
+   * - Y1
+     - With the comparator's and the copy's shares taken out, the replica chain against the main one gave 6 to 8 mV of threshold sigma, what a quarter-scale replica's gate area gives. The replicas and the comparator also drew current in use.
+     - serious
+     - The replicas' devices grew to about three times the gate area. A ``test`` input powers the replicas, the comparator and the injector's reference down in use.
+     - ``make mismatch`` (threshold sigma per corner); own bench ``test_entry`` (entering test mode settles before ``enable``); row ``power`` with ``test`` low.
+     - @@Y1@@
+   * - Y5
+     - A transient sample of ``decision`` costs over a minute, so 200 samples at four corners would take about 12 core-hours.
+     - moderate
+     - ``decision`` first takes three operating points (no current, a sent zero, a sent one) and runs its transient only below a screen level. ``make mismatch`` screens 200 samples at tt, slow, ``slow_lowrc`` and sf and runs the transient on the worst three of each.
+     - ``make mismatch`` (``doc/mismatch.md``).
+     - @@Y5@@

@@ -22,8 +22,8 @@ matplotlib.use("Agg")
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
-# Netlist behind each bench's figures. "extracted" means the TIA core and the buffer are
-# their extracted netlists and every other block is its schematic.
+# Netlist behind each bench's figures. "extracted" means the six drawn blocks are their
+# extracted netlists and the regulator is its schematic.
 SOURCES = {
     "ac": "extracted",
     "noise": "extracted",

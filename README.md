@@ -17,17 +17,17 @@ kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130.
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, ties the TIA's `fb` to its output, adds the 0.5 pF MIM on the replica output and a 0.8 pF MIM on `out` that limits the noise bandwidth, and carries the estimated loads of the wires between blocks. The TIA core and the buffer are also drawn in Magic (`layout/`), and every row that names them runs on their extracted netlists.
+Every block is one hand-written SPICE subcircuit under `circuits/`, with the reason for each size beside its devices. The top `kregfront` only wires them, ties the TIA's `fb` to its output, adds the 0.5 pF MIM on the replica output, and carries the estimated loads of the wires between blocks. Six blocks are also drawn in Magic (`layout/`): the TIA core, the buffer, both replicas, the injector and the comparator. Every channel row runs them as their extracted netlists, and only the regulator is still a schematic. The `test` input (high in test mode) powers the replicas, the comparator and the injector's reference, so in use they draw nothing.
 
 | Block | Ports | Supply | Circuit |
 |---|---|---|---|
 | `tia_core` | `in out fb vreg vss` | vreg | Three nfet_01v8_lvt/pfet_01v8 inverters with diode loads, R_F 1.25 kOhm p+ poly (2.85 um wide) and C_F 160 fF MIM from `fb` to `in`, PMOS wells 0.3 V below `vreg`. Drawn. |
-| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain about 1.9. Drawn. |
-| `tia_replica` | `in out fb vreg vss` | vreg | `tia_core` at a quarter of the widths with its third stage at half scale, same R_F and C_F, MIM dummy for the input |
-| `buffer_replica` | `in out vreg vss` | vreg | `tia_buffer` at a quarter of the widths |
+| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain @@BUFGAIN@@. Drawn. |
+| `tia_replica` | `in out fb test vreg vss` | vreg, switched | `tia_core` with three quarters of its fingers in stages 1 and 2 and half in stage 3, same R_F and C_F, MIM dummy for the input, PMOS rail header on `test`. Drawn. |
+| `buffer_replica` | `in out test vreg vss` | vreg, switched | `tia_buffer` at three quarters of its fingers with a lighter load, PMOS rail header on `test`. Drawn. |
 | `ldo` | `vdd vset vreg vss` | vdd | Constant-gm bias with start-up, five-transistor EA on `vctl` with C_M and soft start, FVF M10 whose current returns to X through a 1:8 mirror, current comparators that pull X on a load step, PMOS super-source follower, pfet_01v8_lvt pass device, Rz-CF, 2:1 poly divider, 180 pF output MIM |
-| `injector` | `iref bit3..bit0 code3..code0 in rin vdd vss` | vdd | Cascoded NMOS sinks of 5 uA per unit steered to `in` or to a node held at the level of `in`, and a half-weight copy steered to `rin` |
-| `comparator` | `clk inp inn dout vdd vss` | vdd | Static pfet_01v8_lvt preamp, PMOS-input StrongARM latch with lvt cross-coupled devices, and an output latch |
+| `injector` | `iref bit3..bit0 code3..code0 in rin test vdd vss` | vdd | Cascoded NMOS sinks of 5 uA per unit steered to `in` or to a node held at the level of `in`, and a half-weight copy steered to `rin`; reference off while `test` is low. Drawn. |
+| `comparator` | `clk inp inn dout test vdd vss` | vdd | Static pfet_01v8_lvt preamp whose outputs are shorted by the latch's decision until reset, PMOS-input StrongARM latch with lvt cross-coupled devices, and an output latch; bias off while `test` is low. Drawn. |
 | `selftest` | `clk rst_n enable code[3:0] dout` in, `bit[3:0] rcode[3:0] errors[7:0] done` out | vdd | PRBS-7 (x^7 + x^6 + 1), one cycle from `bit` to the registered `dout`, 127 compared bits, an unknown `dout` counts as an error |
 
 A sent one sinks 60 uA (code 12) from `in`, so `out` falls below the replica's level and `dout` is 1.

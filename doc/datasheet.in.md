@@ -1,6 +1,6 @@
 # kregfront datasheet
 
-kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light.
+kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light. The replicas, the comparator and the injector's reference are powered only in test mode, so in use they draw nothing.
 
 <!-- datasheet: source -->
 
@@ -21,6 +21,7 @@ The channel's analog top `kregfront`:
 | `dout` | digital output | Decision, 1 for a sent one |
 | `bit3` to `bit0` | digital inputs | Injector bits, from `selftest` |
 | `code3` to `code0` | digital inputs | Half-weight copy for the replica, from `selftest` |
+| `test` | digital input | High in test mode: powers the replicas, the comparator and the injector's reference. Low in use. |
 
 The self-test block `selftest`, on `vdd`:
 
@@ -52,13 +53,13 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff
 
 ## Electrical characteristics
 
-In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic. Typ is the tt corner. A row with mismatch samples gives the least and the greatest sample.
+In the rows marked extracted, the six drawn blocks (TIA core, buffer, both replicas, injector and comparator) are their extracted netlists and the regulator is its schematic with estimated wire loads. Supply power is given at every corner with the channel in use (`test` low). Typ is the tt corner. A row with mismatch samples gives the least and the greatest sample.
 
 <!-- datasheet: electrical -->
 
 ## Self-test
 
-`selftest` sends one PRBS-7 period at 250 Mb/s with code 12 (60 uApp) through the whole channel, and the comparator decides each bit at a rising edge of `clk_cmp`. The margins are `ref` less `out` for a sent one and `out` less `ref` for a sent zero at those instants, on transistors with the TIA core and buffer extracted and without mismatch. Over 20 mismatch samples of the decision testbench at tt the worst margin is 34.1 mV.
+`selftest` sends one PRBS-7 period at 250 Mb/s with code 12 (60 uApp) through the whole channel, and the comparator decides each bit at a rising edge of `clk_cmp`. The margins are `ref` less `out` for a sent one and `out` less `ref` for a sent zero at those instants, on transistors with the drawn blocks extracted and without mismatch. The threshold's offset is the distance of `ref` from the centre of the inner eye, positive toward the idle level.
 
 <!-- datasheet: selftest -->
 
@@ -102,15 +103,17 @@ Rejection of ripple on `vdd` at the TIA output at every corner at 1.62 V, from t
 
 ## Layout
 
-| `tia_core` | `tia_buffer` |
-|---|---|
-| ![tia_core](tia_core_layout.png) | ![tia_buffer](tia_buffer_layout.png) |
+| `tia_core` | `tia_buffer` | `tia_replica` |
+|---|---|---|
+| ![tia_core](tia_core_layout.png) | ![tia_buffer](tia_buffer_layout.png) | ![tia_replica](tia_replica_layout.png) |
+| `buffer_replica` | `injector` | `comparator` |
+| ![buffer_replica](buffer_replica_layout.png) | ![injector](injector_layout.png) | ![comparator](comparator_layout.png) |
 
 ## Production test
 
 The self-test needs no light and no analog measurement. The tester supplies `vdd`, `vset`, `iref` and two clocks, runs `selftest` at two codes and reads `errors` and `done`.
 
-**Power-up.** `vset` and `iref` may be present from the start. Ramp `vdd` from 0 V to its test level in 1 us, the ramp at which start-up was simulated (slower ramps were not simulated), and wait 10 us, the limit on the regulator's settling (6.4 us at the slowest corner). Hold `rst_n` low and `enable` low during power-up.
+**Power-up.** `vset` and `iref` may be present from the start. Ramp `vdd` from 0 V to its test level in 1 us, the ramp at which start-up was simulated (slower ramps were not simulated), and wait 10 us, the limit on the regulator's settling (6.4 us at the slowest corner). Hold `rst_n`, `enable` and `test` low during power-up.
 
 **Sources.** `vset` is 0.70 V from a source of 10 kOhm or less. The regulator's input is a gate, so it draws no current, but the source's noise appears twice over on `vreg`. `iref` is 5 uA into a pin that sits near 0.70 V, from a source of 20 MOhm or more, whose loss is then 0.7% of the current.
 
@@ -118,15 +121,16 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 
 **Sequence.** For each code:
 
-1. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
-2. Release `rst_n`, then assert `enable`.
-3. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later.
+1. Raise `test` at least 1 us before `enable`. Entering test mode is a load step of about 0.5 mA on `vreg`, which settles within 2 mV in @@TESTENTRY@@ at the slowest corner.
+2. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
+3. Release `rst_n`, then assert `enable`.
+4. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later, then lower `test`.
 
 | Step | Code | Test current | Pass | Fail |
 |---|---|---|---|---|
 | 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
 | 2 | 1 | 5 uApp | recorded only | |
 
-Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, which is code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (5.9 mV sigma at tt), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 11 us per die, most of it the 10 us wait after power-up, and each code takes 135 cycles (0.54 us).
+Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, which is code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (@@SIGMA_TT@@ mV sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 12 us per die, most of it the 10 us wait after power-up and the 1 us entry into test mode, and each code takes 135 cycles (0.54 us).
 
 **What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.

@@ -97,6 +97,14 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Note on running the decks by hand.** `signoff` runs ngspice in its HSPICE compatibility mode. A deck run directly gave 597 ps where `signoff` gave 620 ps, until `set ngbehavior=hsa` went into `.spiceinit`.
 
+## Test mode
+
+The replicas, the comparator and the injector's reference serve only the self-test, so a `test` input powers them down in use. Each replica sits on its own rail behind a PMOS header (1000 um in `tia_replica`, 900 um in `buffer_replica`, 20 um fingers) driven by an inverter of `test`. The headers drop a few millivolts, and the two widths were chosen so that the threshold's shift from both drops together is 0.27 mV at fast (schematic). The comparator's bias resistor has an NMOS footer and its bias node a PMOS pull-up, so its tail is fully off, and the injector's reference is pulled to `vss` through an NMOS.
+
+**Entering test mode.** Raising `test` is a load step of about 0.5 mA on `vreg`. The own bench `test_entry` raises it at 0.2 us and gives a `vreg` step of 20.6 mV that settles within 2 mV in 0.54 us at slow (schematic regulator, drawn blocks extracted), so the production test raises `test` 1 us before `enable`.
+
+**Threshold drawn as the core.** With schematic replicas of multi-finger devices, `ref` sat 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs, because the kit shifts a device's corner threshold by its finger width while the drawn core is one device a finger. Both replicas are now drawn with the core's and buffer's finger widths, and every channel bench runs them extracted. The first headers, in 5 um fingers, put 400 devices into the extracted replicas, half their count, and `prbs` took 8 min 38 s at tt. In 20 um fingers the headers are 100 devices and `prbs` takes 5 min 46 s with the default solver (same margins within 0.02 mV).
+
 ## Mismatch
 
 `make mismatch` runs `decision` at tt with 200 mismatch samples (schematic, with the TIA core and buffer extracted). No sample made a wrong decision. The worst margin at a sampling instant was 23.4 mV, and the margin's mean was 43.5 mV with a sigma of 5.93 mV, so the mean sits 7.3 sigma from the threshold, against the 6 sigma that the decision budget asks for. The sigma is a little over the 5.6 mV of the budget.
