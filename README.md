@@ -22,7 +22,7 @@ Every block is one hand-written SPICE subcircuit under `circuits/`, with the rea
 | Block | Ports | Supply | Circuit |
 |---|---|---|---|
 | `tia_core` | `in out fb vreg vss` | vreg | Three nfet_01v8_lvt/pfet_01v8 inverters with diode loads, R_F 1.25 kOhm p+ poly (2.85 um wide) and C_F 160 fF MIM from `fb` to `in`, PMOS wells 0.3 V below `vreg`. Drawn. |
-| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain @@BUFGAIN@@. Drawn. |
+| `tia_buffer` | `in out vreg vss` | vreg | Inverter with a diode-connected inverter load, gain 1.75 to 1.87 into 100 fF (extracted). Drawn. |
 | `tia_replica` | `in out fb test vreg vss` | vreg, switched | `tia_core` with three quarters of its fingers in stages 1 and 2 and half in stage 3, same R_F and C_F, MIM dummy for the input, PMOS rail header on `test`. Drawn. |
 | `buffer_replica` | `in out test vreg vss` | vreg, switched | `tia_buffer` at three quarters of its fingers with a lighter load, PMOS rail header on `test`. Drawn. |
 | `ldo` | `vdd vset vreg vss` | vdd | Constant-gm bias with start-up, five-transistor EA on `vctl` with C_M and soft start, FVF M10 whose current returns to X through a 1:8 mirror, current comparators that pull X on a load step, PMOS super-source follower, pfet_01v8_lvt pass device, Rz-CF, 2:1 poly divider, 180 pF output MIM |

@@ -8,11 +8,11 @@ These notes keep the failures we met while bringing up the channel, with the cau
 
 **NMOS length.** A threshold-against-length sweep of nfet_01v8_lvt (own bench `vth_sweep`) at ss and 0 C gave about 574 mV at L = 0.25 um, so every TIA and buffer NMOS uses 0.25 um. The PMOS wells sit 302 mV below `vreg` (`tia_op`, slow) from a poly divider inside each block.
 
-**Headroom at slow.** `tia_op` at slow, 1.62 V, 0 C shows every inverter device just above threshold: VGS - Vth is about +18 mV on the NMOS and |VGS| - |Vth| about +23 mV on the PMOS, with fT of 6.0 GHz and 2.8 GHz. At tt the same devices have 94 mV and 125 mV and fT of 14 and 6.3 GHz. The stage poles therefore sit lowest at slow, which is the corner with the least TIA phase margin (54 degrees). The core draws 352 uA at slow and 1.18 mA at tt. The stage gains at slow are 2.28, 1.48 and 0.85, and the buffer's is 1.92.
+**Headroom at slow.** `tia_op` at slow, 1.62 V, 0 C shows every inverter device just above threshold: VGS - Vth is about +18 mV on the NMOS and |VGS| - |Vth| about +23 mV on the PMOS, with fT of 6.0 GHz and 2.8 GHz. At tt the same devices have 94 mV and 125 mV and fT of 14 and 6.3 GHz. The stage poles therefore sit lowest at slow, which is the corner with the least TIA phase margin (54 degrees). The core draws 352 uA at slow and 1.18 mA at tt. The stage gains at slow are 2.28, 1.48 and 0.85 (`tia_op`). The buffer's gain into 100 fF is 1.87 at slow, 1.85 at tt and 1.75 at fast (`signoff run signoff/tia_buffer.toml`, extracted).
 
 **Replica threshold offset.** The quarter-scale replica, fed half the code current, sits 14 mV toward the idle level at slow (`tia_op`, `threshold_offset_mv`), 9.8 mV at tt and 5.5 mV at fast. The swing for code 12 is 123 mV at slow, 117 mV at tt and 89 mV at fast. In the whole-channel PRBS bench the worst one and worst zero keep 65 and 45 mV from the threshold at tt, 75 and 39 mV at slow and 47 and 38 mV at fast.
 
-**Loop margin at ss with low R and C.** At the crossing ss, 1.62 V, 0 C with low R and C (now the corner `slow_lowrc`) the main loop kept 43.2 degrees with C_F at 100 fF (`tia_loop`, slow_lowrc, schematic). The stage poles cannot reach 2 GHz there. A sweep of C_F on the schematic gave 45.7, 47.8, 53.1 and 55.2 degrees at 130, 160, 250 and 300 fF, and 250 fF was drawn. On the extracted core that fell to 47.5 degrees, with 230 MHz of bandwidth at `fast_highrc`, and a larger C_F traded one for the other (275 fF gave 48.7 degrees and 214 MHz, 300 fF gave 50.0 degrees and 197 MHz, both extracted). C_F alone could not give 5 degrees to spare. The loop gain was the better lever. Stage 2's diode load is now a third wider (20/40 um, 16 fingers), which lowers the stage's gain to about 1.1 and the loop gain at ss from 4.0 to 3.0, and moves the stage 2 pole up. With C_F back down to 160 fF the extracted core gives 59.5 degrees at `slow_lowrc`, 275 MHz at `fast_highrc`, 437 MHz and 62.06 dBOhm at fast, and 7.35 pA/rtHz of noise at slow and 70 C (`tia_loop`, `ac`, `noise`). The replica's stage 2 load follows at a quarter.
+**Loop margin at ss with low R and C.** At the crossing ss, 1.62 V, 0 C with low R and C (now the corner `slow_lowrc`) the main loop kept 43.2 degrees with C_F at 100 fF (`tia_loop`, slow_lowrc, schematic). The stage poles cannot reach 2 GHz there. A sweep of C_F on the schematic gave 45.7, 47.8, 53.1 and 55.2 degrees at 130, 160, 250 and 300 fF, and 250 fF was drawn. On the extracted core that fell to 47.5 degrees, with 230 MHz of bandwidth at `fast_highrc`, and a larger C_F traded one for the other (275 fF gave 48.7 degrees and 214 MHz, 300 fF gave 50.0 degrees and 197 MHz, both extracted). C_F alone could not give 5 degrees to spare. The loop gain was the better lever. Stage 2's diode load is now a third wider (20/40 um, 16 fingers), which lowers the stage's gain to about 1.1 and the loop gain at ss from 4.0 to 3.0, and moves the stage 2 pole up. With C_F back down to 160 fF the extracted core gives 59.5 degrees at `slow_lowrc`, 275 MHz at `fast_highrc`, 437 MHz and 62.06 dBOhm at fast, and 7.35 pA/rtHz of noise at slow and 70 C (`tia_loop`, `ac`, `noise`, at the time). The replica's stage 2 load follows at the replica's scale. In this revision, with every drawn block extracted, `signoff run signoff/kregfront.toml` gives 59.96 degrees at `slow_lowrc`, 276.6 MHz at `fast_highrc`, 62.04 dBOhm at fast and 5.93 pA/rtHz.
 
 **Replica threshold off centre.** With R_F and code current scaled as planned, the replica sat 14 to 17 mV toward the idle level at slow and `slow_lowrc` (`tia_op`, `threshold_offset_mv`). The cause is the replica's third stage, which carries R_F's current. For the same code that current is half of the core's, but the stage was drawn at a quarter of the core's widths, so at ss it ran at twice the core's current density and compressed. A longer R_F in the replica moved the offset the wrong way at the other corners (l = 12 um gave worst one and worst zero of 52/35 mV at `slow_lowrc` and 41/63 mV at `fast_highrc` in `prbs`). The replica's third stage and its load are now at half scale and R_F is the core's again. `tia_op` then gives offsets of 2.3 to 5.1 mV at the five corners, and `prbs` gives worst one and worst zero of 48/38 mV at `slow_lowrc`, 55/53 at slow, 56/50 at tt, 42/40 at fast and 51/53 at `fast_highrc`. The replica draws 416 uA at tt (it was about 300 uA) and 1.14 mA at fast, so the regulator carries 6.3 mA at fast.
 
@@ -20,7 +20,7 @@ These notes keep the failures we met while bringing up the channel, with the cau
 
 **Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
 
-**Current at fast.** `tia_op` at fast gives 3.40 mA in the core, 1.60 mA in the buffer and 1.55 mA in the two replicas (core and buffer extracted), so the regulator carries 6.6 mA there. That is inside the 0.1 to 8 mA the regulator is designed for but over the 5 mA of its phase-margin row, so `ldo_loop` also prints the fast loop's margin at 8 mA (75.6 degrees or more at the five corners).
+**Current at fast.** The inverters sit on a fixed rail, so their current spreads about 7 to 1 from slow to fast. Supply power in use (`power_corners`, `test` low) is 1.60 mW at slow, 4.27 mW at tt and 11.43 mW at fast. At fast the regulator carries less than the 5.77 mA that the channel draws from `vdd` in use, and 8.11 mA in test mode with the replicas on (`ldo_loop`, `i_channel_ma`). The test-mode load is just over the 0.1 to 8 mA for which the regulator was designed, and `ldo_loop` opens the loop on the channel's own load too, where it keeps 117 degrees and 18.9 dB at fast. The price of the fast corner is the regulator's 8 mA point. The follower's resonance sets the gain margin there (12.5 dB at tt, the worst of the five corners, `ldo_loop`).
 
 ## Layout of the TIA core and buffer
 
@@ -139,7 +139,9 @@ The model (`model/`) is run by the command bench `model` at every corner. It sim
 
 **Stages fitted inside the loop.** The first cut fitted each inverter stage with one pole from its transfer inside the closed loop. At slow the model then gave 254 MHz of bandwidth where the whole channel gives 357 MHz, because the third stage's in-loop transfer also carries the current that the feedback network brings forward from the input, and the fit hid the core's peaking. The stages are now fitted with the core's input and feedback node held (no feedback current at the output), the third stage's output impedance is taken from its own AC run, and the model closes the loop with the feedback network loading that impedance. Its bandwidth is now within 5% of the transistors' at every corner, and its loop margin at `slow_lowrc` is 61.1 degrees against 59.9 from `tia_loop`.
 
-**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A MIM on `out` in the channel top lowers the buffer's pole. With 0.5 pF the first model gave 3.76 uApp, but the model with the output impedance gave 4.15, so the MIM is now 0.8 pF (20 by 20 um). On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is then 3.75 uApp at fast and the bandwidth 263.8 MHz at `fast_highrc` (it was 276.4 without the MIM) and 280.6 MHz at slow. The price is margin in the self-test at slow, where `prbs` gives a worst one and worst zero of 37.5 and 26.7 mV against 52 and 50 mV without the MIM (no error at any corner). That is 4.5 sigma of the decision's mismatch at slow, against the 6.5 sigma of the decision budget. We keep the MIM because sensitivity is what the channel delivers in use, while the decision margin serves only the test mode, and every binding row still holds. Without the MIM the model gives 5.25 uApp at fast, with 0.3 pF 4.52 uApp, and with 0.5 pF 4.15 uApp (`signoff sim signoff/kregfront.toml model --corner fast`).
+**Sensitivity at the fast corner.** The model first gave a sensitivity of 4.55 uApp at fast against the stretch limit of 4 uApp, with 2.7 to 3.6 uApp elsewhere. At fast the buffer's pole lies at 4.1 GHz, so the noise bandwidth reached 585 MHz, and the first stage's noise on the input capacitance and the buffer's own noise, which both rise with frequency, gave 263 and 158 nA rms of the 323 nA. A MIM on `out` in the channel top lowers the buffer's pole. With 0.5 pF the first model gave 3.76 uApp, but the model with the output impedance gave 4.15, so the MIM was made 0.8 pF (20 by 20 um). On transistors (`signoff sim signoff/kregfront.toml ac model`, extracted core and buffer) the sensitivity is then 3.75 uApp at fast and the bandwidth 263.8 MHz at `fast_highrc` (it was 276.4 without the MIM) and 280.6 MHz at slow. The price is margin in the self-test at slow, where `prbs` gives a worst one and worst zero of 37.5 and 26.7 mV against 52 and 50 mV without the MIM (no error at any corner). That is 4.5 sigma of the decision's mismatch at slow, against the 6.5 sigma of the decision budget. We first kept the MIM, because sensitivity is what the channel delivers in use and every binding row still held. Without the MIM the model gives 5.25 uApp at fast, with 0.3 pF 4.52 uApp, and with 0.5 pF 4.15 uApp (`signoff sim signoff/kregfront.toml model --corner fast`).
+
+**Band limit taken off `out`.** The MIM traded the binding self-test for a stretch figure, and it cost most at slow (469 to 281 MHz of bandwidth, the worst zero from 50 to 27 mV), not at `fast_highrc` where its price had been quoted. It is off `out` again. The post-amplifier will set the receiver's noise bandwidth, so sensitivity will be judged at its output, and until then the stretch row `sensitivity` is printed as it falls and listed as pending. With every drawn block extracted (`signoff run signoff/kregfront.toml`) the bandwidth is 469.8 MHz at slow and 276.6 MHz at `fast_highrc`, `prbs` gives a worst one and worst zero of 51.1 and 51.1 mV at slow, and the model's sensitivity is 3.90 to 5.62 uApp (5.62 at `slow_lowrc`, 5.27 at fast).
 
 ## Ripple at 10 MHz
 
