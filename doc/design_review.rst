@@ -5,11 +5,12 @@ The plan of the channel was reviewed against the product specification before an
 Every case below was worked by hand from the kit's thresholds, mismatch coefficients and resistor corners,
 and the plan was changed for each. A later pass added case S1 on the start-up rows. The first cut was then
 read and run at the crossings of the specification's ranges, which gave cases V1 to V11. The regulator's
-revision for V1 changed its architecture, so the revised plan was reviewed again, before it was
-designed, by a reviewer with no part in it, which gave cases W1 to W5. The last column says where each case
-stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
-(tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the TIA core and buffer extracted, or from the own
-benches named in the design notes, on the schematic.
+revision for V1 changed its architecture, so the revised plan was reviewed again before it was
+designed, which gave cases W1 to W5. The signed-off channel's netlists, benches and waveforms were then read,
+and the channel was run at points beyond its corners, which gave cases X1 to X10, Y1 and Y5. The last column
+says where each case stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
+(tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the six drawn blocks extracted and the regulator as a schematic, or from the own
+benches named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +223,7 @@ benches named in the design notes, on the schematic.
      - serious
      - The MIM is off ``out``. The post-amplifier will set the receiver's noise bandwidth, and until then the stretch row ``sensitivity`` is printed as it falls and listed as pending.
      - Rows ``bandwidth``, ``prbs``, ``sensitivity``.
-     - @@X2@@
+     - Met. ``bandwidth`` 469.8 MHz at slow and 276.6 MHz at ``fast_highrc``; ``prbs`` worst zero at slow 51.1 mV (``signoff run signoff/kregfront.toml``, extracted). The stretch row ``sensitivity`` gives 3.90 to 5.62 uApp (model) and is pending.
    * - X3
      - The replicas were schematics of multi-finger devices while the core is drawn one device a finger, so the kit's width-dependent corner shifts put the threshold 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs.
      - serious
@@ -240,7 +241,7 @@ benches named in the design notes, on the schematic.
      - serious
      - Wire estimates of 60, 15 and 10 fF on ``vg``, ``x`` and ``y``, and a 4 kOhm poly resistor with a 4 pF MIM from ``y`` to ``vss`` that damps the resonance. ``ldo_loop`` prints the gain margin, and both margins at the channel's own load in test mode.
      - Own row ``ldo_gain_margin`` (10 dB or more, worst of 0.1, 5 and 8 mA, every corner); planted fault ``ldo_damping_left_out``.
-     - @@X5@@
+     - Met on the schematic regulator. ``ldo_gain_margin`` 12.5 dB at tt (8 mA) and 12.5 to 14.3 dB over the corners; phase margin at 8 mA 56.2 degrees or more. On the channel's own load in test mode 107.5 degrees and 18.2 dB or more. ``ldo_damping_left_out`` is caught at 5.0 dB.
    * - X6
      - ``prbs`` took 9 min 56 s on an idle core at tt, a third of its time-out, and every run passed the time-out on a machine loaded twice over.
      - moderate
@@ -258,7 +259,7 @@ benches named in the design notes, on the schematic.
      - moderate
      - The loops are opened at the ``fb`` ports inside the channel's own fixture, in test mode, so the margin belongs to the load that ships.
      - Row ``tia_pm``.
-     - @@X8@@
+     - Met. ``tia_pm`` 59.96 degrees at ``slow_lowrc`` on the channel's own load, every drawn block extracted.
    * - X9
      - Figures in this table and in the design notes no longer held (R2, R4, R8, V6, the noise, the buffer's gain).
      - minor
@@ -270,7 +271,7 @@ benches named in the design notes, on the schematic.
      - minor
      - The datasheet gives supply power at every corner, and the design notes say what the fast corner's current costs the regulator.
      - Own stretch row ``power_corners`` (every corner, in use).
-     - @@X10@@
+     - Fixed. Power in use 1.60 mW at slow, 4.27 mW at tt and 11.43 mW at fast (``power_corners``, extracted); the datasheet gives all five corners, and the design notes (Current at fast) the regulator's load.
    * - Y1
      - With the comparator's and the copy's shares taken out, the replica chain against the main one gave 6 to 8 mV of threshold sigma, what a quarter-scale replica's gate area gives. The replicas and the comparator also drew current in use.
      - serious

@@ -121,7 +121,7 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 
 **Sequence.** For each code:
 
-1. Raise `test` at least 1 us before `enable`. Entering test mode is a load step of about 0.5 mA on `vreg`, which settles within 2 mV in @@TESTENTRY@@ at the slowest corner.
+1. Raise `test` at least 3 us before `enable`. Entering test mode powers the replicas, a load step on `vreg` that moves it by up to 59 mV at fast. `vreg` settles within 2 mV and `ref` within 1 mV in 2.0 us at worst (`fast_highrc`).
 2. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
 3. Release `rst_n`, then assert `enable`.
 4. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later, then lower `test`.
@@ -131,6 +131,6 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 | 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
 | 2 | 1 | 5 uApp | recorded only | |
 
-Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, which is code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (@@SIGMA_TT@@ mV sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 12 us per die, most of it the 10 us wait after power-up and the 1 us entry into test mode, and each code takes 135 cycles (0.54 us).
+Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, which is code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (@@SIGMA_TT@@ mV sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 14 us per die, most of it the 10 us wait after power-up and the 3 us entry into test mode, and each code takes 135 cycles (0.54 us).
 
 **What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.

@@ -101,7 +101,7 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 The replicas, the comparator and the injector's reference serve only the self-test, so a `test` input powers them down in use. Each replica sits on its own rail behind a PMOS header (1000 um in `tia_replica`, 900 um in `buffer_replica`, 20 um fingers) driven by an inverter of `test`. The headers drop a few millivolts, and the two widths were chosen so that the threshold's shift from both drops together is 0.27 mV at fast (schematic). The comparator's bias resistor has an NMOS footer and its bias node a PMOS pull-up, so its tail is fully off, and the injector's reference is pulled to `vss` through an NMOS.
 
-**Entering test mode.** Raising `test` is a load step of about 0.5 mA on `vreg`. The own bench `test_entry` raises it at 0.2 us and gives a `vreg` step of 20.6 mV that settles within 2 mV in 0.54 us at slow (schematic regulator, drawn blocks extracted), so the production test raises `test` 1 us before `enable`.
+**Entering test mode.** Raising `test` powers the replicas, a load step on `vreg` that grows with the corner's current. The own bench `test_entry` raises it at 0.2 us (schematic regulator, drawn blocks extracted). `vreg` moves by 28.6 mV at slow, 38.7 mV at tt and 58.7 mV at `fast_highrc`, and settles within 2 mV, with `ref` within 1 mV, in 0.81 to 1.99 us (the longest at `fast_highrc`). The production test therefore raises `test` 3 us before `enable`.
 
 **Threshold drawn as the core.** With schematic replicas of multi-finger devices, `ref` sat 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs, because the kit shifts a device's corner threshold by its finger width while the drawn core is one device a finger. Both replicas are now drawn with the core's and buffer's finger widths, and every channel bench runs them extracted. The first headers, in 5 um fingers, put 400 devices into the extracted replicas, half their count, and `prbs` took 8 min 38 s at tt. In 20 um fingers the headers are 100 devices and `prbs` takes 5 min 46 s with the default solver (same margins within 0.02 mV).
 
