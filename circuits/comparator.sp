@@ -31,52 +31,56 @@ xlxp ap an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=2 ad=0.174 as=0.348 
 xlxn an ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 
 * clock inversion
-xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Twice the NMOS of the first cut, since the drawn clkb carries about 22 fF of wiring.
+xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * latch tail switch
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 
 * latch input pair, the preamp swaps polarity
-* At 12 um it took 519 ps at slow from 5 mV into the self-test's flip-flop, before any wiring.
-* The equaliser clears ap and an at every decision, so 28 um keeps the schematic's memory at
-* 1.5 mV at slow.
-xsp xp an tail vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xsn xn ap tail vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+* At 12 um it took 519 ps at slow from 5 mV into the self-test's flip-flop, before any wiring,
+* and 715 ps drawn at 28 um. 42 um regenerates faster against the drawn wiring, and the
+* equaliser still clears ap and an at every decision.
+xsp xp an tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
+xsn xn ap tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88
 
 * cross-coupled pair, lvt PMOS to start regenerating earlier on the 1.62 V rail at ss
-xlpp outn outp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xlpn outp outn xn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlpp outn outp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xlpn outp outn xn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xlnp outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlnn outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * reset outputs only, xp and xn settle one threshold up
-* The high output, its x node and the tail all drain through this device. At 1 um they are
-* down within about 0.35 ns at ss, so the kick on ap and an dies early in the reset phase.
-xrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+* The high output, its x node and the tail all drain through this device. At 2 um they are
+* down early in the reset phase at ss with the drawn wiring, so the kick on ap and an dies
+* before the next sample.
+xrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * preamp equaliser
 * Either latch output, once high, shorts ap to an until it is reset after clk falls, so the
 * preamp starts each reset phase from zero and no longer carries the last bit into the next
-* decision at ss. No extra clock phase is needed.
-xeqp ap outp an vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56
-xeqn an outn ap vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56
+* decision at ss. No extra clock phase is needed. Twice the first cut's width, to clear the
+* drawn ap and an in time.
+xeqp ap outp an vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96
+xeqn an outn ap vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96
 
 * active-low set and reset, skewed to fall fast, lvt to switch early in the regeneration
-xsip setb outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsipp setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xrin resetb outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xrinp resetb outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+* These and the output latch are twice the first cut, to drive the drawn lines.
+xsip setb outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsipp setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xrin resetb outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrinp resetb outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * SR latch
 * Each side is pulled up from its set or reset inverter and pulled down straight from the
 * opposite latch output, one gate fewer than a NAND latch. The weak keeper holds the state
 * while both outputs are reset.
-xqp dout setb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xqn dout outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xbp doutb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xbn doutb outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xqp dout setb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xqn dout outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbp doutb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbn doutb outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xkqp dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84
 xkqn dout doutb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84
 xkbp doutb dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84

@@ -18,20 +18,21 @@ set p_off [kind pfet_01v8 0.42 0.15]
 set p_mirror [kind pfet_01v8 2 1]
 set p_tail [kind pfet_01v8 4 1]
 set p_input [kind pfet_01v8_lvt 5 0.5]
-set p_clock [kind pfet_01v8 4 0.15]
-set p_switch [kind pfet_01v8_lvt 6 0.35]
-set p_latch [kind pfet_01v8_lvt 3.5 0.35]
-set p_cross [kind pfet_01v8_lvt 4 0.35]
-set p_set [kind pfet_01v8 0.5 0.15]
-set p_out [kind pfet_01v8 2.5 0.15]
+set p_clock [kind pfet_01v8 2 0.15]
+set p_switch [kind pfet_01v8_lvt 3 0.35]
+set p_latch [kind pfet_01v8_lvt 4.2 0.35]
+set p_cross [kind pfet_01v8_lvt 2 0.35]
+set p_set [kind pfet_01v8 1 0.15]
+set p_out [kind pfet_01v8 4 0.15]
 set p_keep [kind pfet_01v8 0.42 0.5]
 set n_switch [kind nfet_01v8 0.5 0.15]
-set n_equal [kind nfet_01v8 1.1 0.15]
+set n_reset [kind nfet_01v8 1 0.15]
+set n_equal [kind nfet_01v8 2.2 0.15]
 set n_load [kind nfet_01v8_lvt 2 1]
 set n_cross [kind nfet_01v8_lvt 0.6 1]
-set n_clock [kind nfet_01v8 2 0.15]
+set n_clock [kind nfet_01v8 4 0.15]
 set n_latch [kind nfet_01v8_lvt 2 0.15]
-set n_set [kind nfet_01v8_lvt 1 0.15]
+set n_set [kind nfet_01v8_lvt 2 0.15]
 set n_keep [kind nfet_01v8 0.42 0.5]
 
 # Common-centroid pair: fingers A A B B B B A A between two dummies, one source for all.
@@ -333,14 +334,15 @@ rect metal2 $resistor_x [expr {$ring - 0.13}] [expr {[dict get $lines bias vss] 
 via via2 [dict get $lines bias vss] $ring 0 0 x
 touch bias vss $ring
 
-# preamp: bias, tail in two halves and the common-centroid input pair on the left, the
-# bias switch and the loads mirrored about the middle on the right
+# preamp: bias switch, the common-centroid input pair low down so that ap and an leave at the
+# latch's equaliser height, then the tail in two halves and the bias mirror. The bias switch
+# and the loads are mirrored about the middle on the right.
 set preamp_p {
     {comparator_off p_off 2 test pbias vdd}
-    {comparator_mirror p_mirror 2 pbias pbias vdd}
+    {pair comparator_input p_input inp inn ap an ptail}
     {comparator_tail1 p_tail 8 pbias ptail vdd}
     {comparator_tail2 p_tail 8 pbias ptail vdd}
-    {pair comparator_input p_input inp inn ap an ptail}
+    {comparator_mirror p_mirror 2 pbias pbias vdd}
 }
 set preamp_n {
     {comparator_on n_switch 2 test bfoot vss}
@@ -352,90 +354,125 @@ set preamp_n {
 set half [stack_half $preamp_p]
 set preamp_p_left [expr {$end + 1.5}]
 set centre [expr {$preamp_p_left + $half}]
-set end [channel preamp_p [expr {$centre + $half + 0.7}] {vdd pbias inp inn ptail an ap test}]
-set end [channel preamp_n [expr {$end + 1.0}] {test ap an bfoot vss}]
+set end [channel preamp_p [expr {$centre + $half + 0.7}] {vdd pbias inp inn ptail an test ap}]
+set end [channel preamp_n [expr {$end + 1.0}] {test ap bfoot an vss}]
 set preamp_p_top [stack preamp_p $centre 1 $preamp_p]
 set half [stack_half $preamp_n]
 set centre [expr {$end + 0.7 + $half}]
 stack preamp_n $centre -1 $preamp_n
 
-# Latch: two mirrored halves, each with its m3 lines at 0.7 um over its own devices, so
-# that no bar is longer than a half is wide. The clock inverter and the tail switch are
-# split between the halves. The PMOS rows share one n-well, with the clock inverter's NMOS
-# just below it and the rows on outp and outn just above it. A supply line runs between outp
-# and outn, and ap and an keep clear of the latch's switching lines, because coupling there
-# acts twice in the regeneration or leaves the last decision on the preamp.
-set latch_l {
-    {comparator_clock_nl n_clock 2 clk clkb vss}
-    {gap 1.2}
-    {comparator_clock_pl p_clock 2 clk clkb vdd}
-    {comparator_switch_l p_switch 4 clkb tail vdd}
-    {comparator_input_l p_latch 8 an xp tail}
-    {comparator_keep_pl p_keep 2 doutb dout vdd}
-    {comparator_q_p p_out 2 setb dout vdd}
-    {comparator_set_p p_set 2 outp setb vdd}
-    {comparator_cross_pl p_cross 2 outp outn xp}
-    {gap 1.2}
-    {comparator_cross_nl n_latch 2 outp outn vss}
-    {comparator_reset_l n_switch 2 clkb outp vss}
-    {comparator_equal_l n_equal 2 outp ap an}
-    {comparator_set_n n_set 2 outp setb vss}
-    {comparator_q_n n_set 2 outn dout vss}
-    {comparator_keep_nl n_keep 2 doutb dout vss}
-}
-set mirror {doutb dout dout doutb outp outn outn outp xp xn setb resetb an ap ap an}
-set latch_r {}
-foreach entry $latch_l {
-    if {[lindex $entry 0] eq "gap"} {
-        lappend latch_r $entry
-    } else {
+# the right half of the latch from the left one
+proc mirrored {devices} {
+    set map {doutb dout dout doutb outp outn outn outp xp xn setb resetb an ap ap an}
+    set result {}
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} {
+            lappend result $entry
+            continue
+        }
         lassign $entry cell kind fingers gate drain source
         set cell [string map {_pl _pr _l _r _nl _nr set_p reset_p q_p qb_p set_n reset_n q_n qb_n} $cell]
-        lappend latch_r [list $cell $kind $fingers [string map $mirror $gate] [string map $mirror $drain] \
-            [string map $mirror $source]]
+        lappend result [list $cell $kind $fingers [string map $map $gate] [string map $map $drain] \
+            [string map $map $source]]
     }
+    return $result
 }
-set left_order {clkb tail outp vdd outn xp setb doutb dout clk vss an ap}
-set right_order {}
-foreach net $left_order {
-    set right_order [linsert $right_order 0 [string map $mirror $net]]
+proc mirrored_order {nets} {
+    set map {doutb dout dout doutb outp outn outn outp xp xn setb resetb an ap ap an}
+    set result {}
+    foreach net $nets {
+        set result [linsert $result 0 [string map $map $net]]
+    }
+    return $result
 }
-set half [stack_half $latch_l]
-set span [expr {([llength $left_order] - 1) * 0.7}]
-set width [expr {max(2 * $half, $span + 0.4)}]
+
+# lowest and highest guard-ring edge of the PMOS rows of a stack
+proc pmos_rows {devices} {
+    set y 0.0
+    set previous 0.0
+    set rows {}
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} {
+            set y [expr {$y + [lindex $entry 1]}]
+            continue
+        }
+        set kind [set ::[lindex $entry 1]]
+        set y [expr {$y + $previous + [ring_y $kind] + 0.6}]
+        set previous [ring_y $kind]
+        if {[string match *pfet* [dict get $kind generator]]} {
+            lappend rows [expr {$y - $previous}] [expr {$y + $previous}]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$rows] [tcl::mathfunc::max {*}$rows]]
+}
+
+# Latch: four columns, each with its m3 lines at 0.7 um over its own devices. The two cores
+# (tail switch, input device, cross-coupled pair, reset and equaliser) sit side by side in
+# the middle, so that outp, outn, tail and clkb cross only between them. The set inverter,
+# the SR latch half and the clock inverter of each side stand in a column outside its core.
+# In each column the rows of a net are adjacent where the circuit allows, and each line of a
+# differential pair has a supply or a quiet line between it and its partner.
+set core_l {
+    {comparator_reset_l n_reset 2 clkb outp vss}
+    {comparator_equal_l n_equal 2 outp ap an}
+    {comparator_cross_nl n_latch 2 outp outn vss}
+    {gap 1.2}
+    {comparator_cross_pl p_cross 4 outp outn xp}
+    {comparator_input_l p_latch 10 an xp tail}
+    {comparator_switch_l p_switch 8 clkb tail vdd}
+}
+set logic_l {
+    {comparator_keep_nl n_keep 2 doutb dout vss}
+    {comparator_set_n n_set 2 outp setb vss}
+    {comparator_q_n n_set 2 outn dout vss}
+    {gap 1.2}
+    {comparator_set_p p_set 2 outp setb vdd}
+    {comparator_q_p p_out 2 setb dout vdd}
+    {comparator_keep_pl p_keep 2 doutb dout vdd}
+    {comparator_clock_pl p_clock 4 clk clkb vdd}
+    {gap 1.2}
+    {comparator_clock_nl n_clock 2 clk clkb vss}
+}
+set core_l_order {clkb vdd outp xp tail outn ap vss an}
+set logic_l_order {dout vss doutb clk setb vdd outp clkb outn}
+
+set core_width [expr {max(2 * [stack_half $core_l], ([llength $core_l_order] - 1) * 0.7 + 0.4)}]
+set logic_width [expr {max(2 * [stack_half $logic_l], ([llength $logic_l_order] - 1) * 0.7 + 0.4)}]
 set latch_left [expr {$centre + [stack_half $preamp_n] + 2.0}]
-set centre_l [expr {$latch_left + $width / 2.0}]
-set centre_r [expr {$centre_l + $width + 1.0}]
-channel latch_l [expr {$centre_l - $span / 2.0}] $left_order 0.7
-channel latch_r [expr {$centre_r - $span / 2.0}] $right_order 0.7
-set latch_top [stack latch_l $centre_l 1 $latch_l]
-stack latch_r $centre_r -1 $latch_r
-set right_end [expr {$centre_r + $width / 2.0}]
-# the latch's PMOS rows, for its n-well
-set y 0.0
-set previous 0.0
-set well {}
-foreach entry $latch_l {
-    if {[lindex $entry 0] eq "gap"} {
-        set y [expr {$y + [lindex $entry 1]}]
-        continue
+set columns {}
+set x $latch_left
+foreach {name devices order width dir} [list \
+        logic_l $logic_l $logic_l_order $logic_width 1 \
+        core_l $core_l $core_l_order $core_width 1 \
+        core_r [mirrored $core_l] [mirrored_order $core_l_order] $core_width -1 \
+        logic_r [mirrored $logic_l] [mirrored_order $logic_l_order] $logic_width -1] {
+    set middle [expr {$x + $width / 2.0}]
+    set span [expr {([llength $order] - 1) * 0.7}]
+    channel $name [expr {$middle - $span / 2.0}] $order 0.7
+    stack $name $middle $dir $devices
+    lappend columns [list $x [expr {$x + $width}] {*}[pmos_rows $devices]]
+    set x [expr {$x + $width + 1.0}]
+}
+set right_end [expr {$x - 1.0}]
+
+# One n-well over the PMOS rows of each column, joined to its neighbour's where both have
+# rows, because two separate wells would need 1.27 um between them.
+rect nwell [expr {$preamp_p_left - 0.3}] 0 [expr {[dict get $lines preamp_p vdd] - 0.4}] [expr {$preamp_p_top + 0.6}]
+set previous {}
+foreach column $columns {
+    lassign $column left right low high
+    rect nwell [expr {$left - 0.3}] [expr {$low - 0.5}] [expr {$right + 0.3}] [expr {$high + 0.6}]
+    if {$previous ne {}} {
+        lassign $previous - previous_right previous_low previous_high
+        rect nwell $previous_right [expr {max($low, $previous_low) - 0.5}] $left \
+            [expr {min($high, $previous_high) + 0.6}]
     }
-    set kind [set [lindex $entry 1]]
-    set y [expr {$y + $previous + [ring_y $kind] + 0.6}]
-    set previous [ring_y $kind]
-    if {[string match *pfet* [dict get $kind generator]]} {
-        lappend well [expr {$y - $previous}] [expr {$y + $previous}]
-    }
+    set previous $column
 }
 
-# one n-well over each PMOS stack
-rect nwell [expr {$preamp_p_left - 0.3}] 0 [expr {[dict get $lines preamp_p vdd] - 0.4}] [expr {$preamp_p_top + 0.6}]
-rect nwell [expr {$latch_left - 0.3}] [expr {[tcl::mathfunc::min {*}$well] - 0.5}] [expr {$right_end + 0.3}] \
-    [expr {[tcl::mathfunc::max {*}$well] + 0.6}]
-
-# Straps on m4 below the stacks for the nets that leave a channel, supplies widest
+# Straps on m4 below the stacks for the supplies and the bias, supplies widest
 set strap_y -1.0
-foreach net {ap an pbias bfoot vdd vss} {
+foreach net {pbias bfoot vdd vss} {
     set width [expr {$net in {vss vdd} ? 1.2 : 0.4}]
     set y [expr {$strap_y - $width / 2.0}]
     dict set strap_of $net $y
@@ -453,29 +490,80 @@ foreach net {ap an pbias bfoot vdd vss} {
     set strap_y [expr {$strap_y - $width - 0.5}]
 }
 
-# m4 jumpers across each channel, one height per net, inside both lines' spans where they
-# overlap
-set taken {}
-foreach {side net} {preamp test latch outp latch outn latch clk latch clkb latch tail latch dout \
-        latch doutb} {
-    set a [expr {$side eq "latch" ? "latch_l" : "preamp_p"}]
-    set b [expr {$side eq "latch" ? "latch_r" : "preamp_n"}]
-    lassign [dict get $spans $a $net] low_p high_p
-    lassign [dict get $spans $b $net] low_n high_n
-    set y [expr {(max($low_p, $low_n) + min($high_p, $high_n)) / 2.0}]
-    while {[lsearch -exact $taken [format %.1f $y]] >= 0 || [lsearch -exact $taken [format %.1f [expr {$y - 0.5}]]] >= 0
-            || [lsearch -exact $taken [format %.1f [expr {$y + 0.5}]]] >= 0} {
-        set y [expr {$y + 0.5}]
+# Lines' common span of a net over several channels
+proc common {net names} {
+    global spans
+    set lows {}
+    set highs {}
+    foreach name $names {
+        lassign [dict get $spans $name $net] low high
+        lappend lows $low
+        lappend highs $high
     }
-    lappend taken [format %.1f $y]
-    set x_p [dict get $lines $a $net]
-    set x_n [dict get $lines $b $net]
-    via via3 $x_p $y 0 0 y
-    via via3 $x_n $y 0 0 y
-    rect metal4 [expr {$x_p - 0.2}] [expr {$y - 0.2}] [expr {$x_n + 0.2}] [expr {$y + 0.2}]
-    touch $a $net $y
-    touch $b $net $y
+    return [list [tcl::mathfunc::max {*}$lows] [tcl::mathfunc::min {*}$highs]]
 }
+
+# One m4 jumper for a net across several channels, at the height asked or else in the middle
+# of the lines' common span, moved on in 0.5 um steps until it keeps clear of every other
+# net's jumper that it overlaps: 1 um in general, 1.6 um between the two nets of a
+# differential pair and between a latch node and a clock line.
+set jumpers {}
+proc jumper {net names {preferred {}}} {
+    global lines jumpers
+    set xs {}
+    foreach name $names {
+        lappend xs [dict get $lines $name $net]
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$preferred eq {}} {
+        lassign [common $net $names] low high
+        set preferred [expr {($low + $high) / 2.0}]
+    }
+    set partner [string map {outp outn outn outp ap an an ap dout doutb doutb dout} $net]
+    set quiet {outp outn ap an dout doutb}
+    set clocks {clk clkb tail}
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12} {
+        set y [expr {$preferred + 0.5 * $step}]
+        set free 1
+        foreach placed $jumpers {
+            lassign $placed other other_y other_left other_right
+            if {$other eq $net} continue
+            set clearance 1.0
+            if {$other eq $partner || ($net in $quiet && $other in $clocks) || ($net in $clocks && $other in $quiet)} {
+                set clearance 1.6
+            }
+            if {$other_left < $right + 0.5 && $left < $other_right + 0.5 && abs($other_y - $y) < $clearance} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
+    }
+    lappend jumpers [list $net $y $left $right]
+    foreach name $names x $xs {
+        via via3 $x $y 0 0 y
+        touch $name $net $y
+    }
+    rect metal4 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+}
+
+# Latch nodes first, each on one jumper across the four columns, both inside the row of the
+# output latch's pull-down so that neither line grows there. The preamp's outputs run 4 um
+# below them, since their coupling to the latch nodes must match on both sides or the reset
+# leaves a decision-dependent offset on the preamp. The output latch's pair runs above.
+lassign [common outn {logic_l core_l}] low high
+jumper outn {logic_l core_l core_r logic_r} [expr {$low + 0.1}]
+jumper outp {logic_l core_l core_r logic_r} [expr {$low + 1.65}]
+jumper an {preamp_p preamp_n core_l core_r} [expr {$low - 3.9}]
+jumper ap {preamp_p preamp_n core_l core_r} [expr {$low - 5.9}]
+jumper test {preamp_p preamp_n}
+jumper clkb {logic_l core_l core_r logic_r}
+jumper clk {logic_l logic_r}
+jumper tail {core_l core_r}
+set high [lindex [common dout {logic_l logic_r}] 1]
+jumper doutb {logic_l logic_r} [expr {$high - 2.5}]
+jumper dout {logic_l logic_r} [expr {$high - 4.5}]
 
 # m3 lines over their connections
 dict for {name line} $lines {
@@ -487,9 +575,9 @@ dict for {name line} $lines {
 
 # ports, and labels on the inner nets that the benches probe
 set index 1
-foreach {net name} {clk latch_r inp preamp_p inn preamp_p dout latch_l test preamp_p vdd - vss -} {
+foreach {net name} {clk logic_r inp preamp_p inn preamp_p dout logic_l test preamp_p vdd - vss -} {
     if {$name eq "-"} {
-        set x [expr {[dict get $lines latch_r $net] + 0.4}]
+        set x [expr {[dict get $lines logic_r $net] + 0.4}]
         set y [dict get $strap_of $net]
         pin $net metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] $index
     } else {
@@ -499,7 +587,7 @@ foreach {net name} {clk latch_r inp preamp_p inn preamp_p dout latch_l test prea
     }
     incr index
 }
-foreach {net name} {ap latch_l an latch_l outp latch_l outn latch_l ptail preamp_p} {
+foreach {net name} {ap core_l an core_l outp core_l outn core_l ptail preamp_p} {
     set x [dict get $lines $name $net]
     lassign [dict get $spans $name $net] low high
     set y [expr {($low + $high) / 2.0}]

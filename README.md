@@ -44,37 +44,46 @@ Each block is drawn by a short Magic script that places the kit's own device gen
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kregfront.toml --release -j 5` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the TIA core and the buffer are their extracted netlists and every other block is its schematic with junction areas and estimated wire loads. The model's rows take their parameters from the same netlists. The worst corner is given. The whole datasheet, with minimum, typical and maximum over the corners and the main curves, is `doc/datasheet.md`.
+Every figure below comes from `signoff run signoff/kregfront.toml -j 5` at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C), and two crossings that the first cut missed, `slow_lowrc` (ss, 1.62 V, 0 C, low R and C) and `fast_highrc` (ff, 1.98 V, 70 C, high R and C). In the rows marked extracted, the six drawn blocks are their extracted netlists and the regulator is its schematic with junction areas and estimated wire loads (`signoff` prints every row as "met on the schematic" whatever is extracted). The model's rows take their parameters from the same netlists. The worst corner is given. The whole datasheet, with minimum, typical and maximum over the corners and the main curves, is `doc/datasheet.md`.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Transimpedance | at least 60 dBOhm | 62.04 dBOhm | fast | extracted | met |
-| -3 dB bandwidth | at least 200 MHz | 263.8 MHz | fast_highrc | extracted | met |
-| Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | 5.95 pA/rtHz | slow, 70 C | extracted | met |
-| Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | 38.19 dB | fast_highrc | extracted | met |
-| Injector against photodiode path | at most 1 dB | 0.065 dB | tt | extracted | met |
-| Injector over mismatch (20 samples) | at most 1 dB | 0.276 dB | tt, sample 16 | extracted | met |
+| Transimpedance | at least 60 dBOhm | @@R_zt@@ | fast | extracted | met |
+| -3 dB bandwidth | at least 200 MHz | @@R_bw@@ | fast_highrc | extracted | met |
+| Input noise, 1 to 200 MHz (.noise estimate) | at most 10 pA/rtHz | @@R_noise@@ | slow, 70 C | extracted | met |
+| Ripple rejection at 100 kHz, 1.62 V | at least 30 dB | @@R_psr@@ | fast_highrc | extracted | met |
+| Injector against photodiode path | at most 1 dB | @@R_inj@@ | tt | extracted | met |
+| Injector over mismatch (20 samples) | at most 1 dB | @@R_injmm@@ | tt | extracted | met |
 | PRBS-7 errors at 250 Mb/s, every corner | 0 | 0 | all | extracted | met |
 | PRBS-7 errors at typical | 0 | 0 | tt | extracted | met |
-| Supply power, injector off | at most 12 mW | 5.34 mW | tt | extracted | met |
-| Decision errors over mismatch (20 samples) | 0 | 0 (worst margin 34.1 mV) | tt | extracted | met |
-| LDO fast-loop margin, 0.1 mA | at least 45 deg | 54.3 deg | fast | schematic | met |
-| LDO fast-loop margin, 5 mA | at least 45 deg | 81.8 deg | fast_highrc | schematic | met |
-| LDO slow-loop margin | at least 45 deg | 85.4 deg | fast | schematic | met |
-| LDO fast-loop gain at 0.1 mA (own row) | at least 10 | 417 | fast | schematic | met |
-| TIA loop margin, main and replica | at least 45 deg | 59.9 deg | slow_lowrc | extracted | met |
-| LDO start-up settling to 2% of 2 x vset | at most 10 us | 6.36 us | slow | extracted | met |
+| Supply power in use (`test` low, injector off) | at most 12 mW | @@R_power@@ | tt | extracted | met |
+| Decision errors over mismatch (20 samples) | 0 | @@R_dmm@@ | tt | extracted | met |
+| LDO fast-loop margin, 0.1 mA | at least 45 deg | @@R_pml@@ | fast | schematic | met |
+| LDO fast-loop margin, 5 mA | at least 45 deg | @@R_pmh@@ | fast_highrc | schematic | met |
+| LDO slow-loop margin | at least 45 deg | @@R_pms@@ | fast | schematic | met |
+| TIA loop margin, main and replica | at least 45 deg | @@R_tiapm@@ | slow_lowrc | extracted | met |
+| LDO start-up settling to 2% of 2 x vset | at most 10 us | @@R_settle@@ | slow | extracted | met |
 | LDO start-up overshoot over 2 x vset | at most 70 mV | 0 mV | all | extracted | met |
-| Model against transistors, Z_T at 100 MHz | at most 1 dB | 0.199 dB | tt | model | met |
+| Model against transistors, Z_T at 100 MHz | at most 1 dB | @@R_model@@ | slow_lowrc | model | met |
 | Logic bench failures | 0 | 0 | | RTL in Icarus | met |
 | Logic outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
 | Flow setup slack, 5% derate | at least 0 ns | 0.162 ns | ss, 100 C, 1.60 V | routed | met |
 | Flow hold slack, 5% derate | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed | met |
 | Flow routing violations | 0 | 0 | | routed | met |
-| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | 3.75 uApp | fast | model | met |
-| Ripple rejection at 10 MHz (stretch) | at least 20 dB | 11.81 dB | fast | extracted | missed |
+| Sensitivity at a BER of 1e-12 (stretch) | at most 4 uApp | @@R_sens@@ | slow_lowrc | model | missed |
+| Ripple rejection at 10 MHz (stretch) | at least 20 dB | @@R_r10@@ | fast | extracted | missed |
 
-The start-up rows run the whole channel, so their TIA core and buffer are extracted too. The two flow slacks are timed on the routed self-test block at the kit's slow and fast Liberty corners, each alone, with parasitics extracted at that corner's RC.
+The project adds rows of its own to the specification's:
+
+| Own row | Limit | Worst figure | Corner | Netlist |
+|---|---|---|---|---|
+| Decision errors without mismatch, worst runs of PRBS-7 (`decision_nominal`) | 0 | 0 | all | extracted |
+| Decision errors over mismatch at the slow corners (`decision_mismatch_slow`, 20 samples each) | 0 | @@R_dmms@@ | slow, `slow_lowrc` | extracted |
+| LDO fast-loop gain at 0.1 mA (`ldo_fast_gain_light`) | at least 10 | @@R_t0@@ | fast | schematic |
+| LDO fast-loop gain margin at 0.1, 5 and 8 mA (`ldo_gain_margin`) | at least 10 dB | @@R_gm@@ | tt | schematic |
+| Supply power in use at every corner (`power_corners`, stretch) | at most 12 mW | @@R_pwc@@ | fast | extracted |
+
+The start-up rows run the whole channel, so their drawn blocks are extracted too. The two flow slacks are timed on the routed self-test block at the kit's slow and fast Liberty corners, each alone, with parasitics extracted at that corner's RC. Without the band limit that `out` once carried, sensitivity waits for the post-amplifier, which will set the receiver's noise bandwidth, and the stretch row is printed as it falls.
 
 ### Model
 
