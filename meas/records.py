@@ -80,16 +80,18 @@ def _samples(out_folder, corner, needed):
     return samples
 
 
-def screen_limit(out_folder, corner, count=3):
-    """The smaller DC eye half of the count-th worst sample, in mV."""
-    samples = _samples(out_folder, corner, ["eye_min_mv"])
-    eyes = sorted(values["eye_min_mv"] for values in samples.values())
-    if len(eyes) < count:
-        raise MeasureError(f"{len(eyes)} samples at {corner}, fewer than {count}")
-    return eyes[count - 1]
+def screen_level(nominal_folder, corner, fraction):
+    """The DC eye half below which a sample runs its transient: a fraction of the nominal
+    sample's, in mV."""
+    if not 0 < fraction < 1:
+        raise MeasureError(f"a screen fraction of {fraction} is not between 0 and 1")
+    nominal = bench_runs(nominal_folder).get("decision", {}).get(corner)
+    if nominal is None or "eye_min_mv" not in nominal:
+        raise MeasureError(f"{nominal_folder}: no nominal decision at {corner} with eye_min_mv")
+    return fraction * nominal["eye_min_mv"]
 
 
-def screen_report(screen_folder, worst_folder, nominal_folder, corner):
+def screen_report(screen_folder, worst_folder, nominal_folder, corner, count=3):
     """One corner of the mismatch record: the DC screen's threshold statistics, the nominal
     transient's eye against the DC eye, and the transients of the worst samples."""
     samples = _samples(screen_folder, corner, ["offset_mv", "eye_min_mv"])
@@ -107,6 +109,10 @@ def screen_report(screen_folder, worst_folder, nominal_folder, corner):
                   if values["transient"] == 1}
     if not transients:
         raise MeasureError(f"{worst_folder}: no transient of a screened sample at {corner}")
+    worst = sorted(samples, key=lambda number: samples[number]["eye_min_mv"])[:count]
+    untried = [number for number in worst if number not in transients]
+    if untried:
+        raise MeasureError(f"the worst samples at {corner} by DC eye ran no transient: {untried}")
     incomplete = sorted(number for number, values in transients.items() if "errors" not in values or "margin_mv" not in values)
     if incomplete:
         raise MeasureError(f"transients at {corner} without errors or margin: {incomplete}")
@@ -157,16 +163,20 @@ def crossings_report(folder):
 
 
 def main(argv):
-    commands = {"crossings": 3, "limit": 4, "screen": 6}
+    commands = {"crossings": 3, "level": 5, "screen": 6}
     if len(argv) < 2 or commands.get(argv[1]) != len(argv):
-        print("usage: python3 -m meas.records crossings FOLDER | limit FOLDER CORNER"
+        print("usage: python3 -m meas.records crossings FOLDER | level NOMINAL CORNER FRACTION"
               " | screen SCREEN WORST NOMINAL CORNER", file=sys.stderr)
         return 2
     try:
         if argv[1] == "crossings":
             text = crossings_report(argv[2])
-        elif argv[1] == "limit":
-            text = f"{screen_limit(argv[2], argv[3]):.4f}"
+        elif argv[1] == "level":
+            try:
+                fraction = float(argv[4])
+            except ValueError as error:
+                raise MeasureError(f"the screen fraction {argv[4]!r} is not a number") from error
+            text = f"{screen_level(argv[2], argv[3], fraction):.4f}"
         else:
             text = screen_report(*argv[2:])
     except MeasureError as error:

@@ -40,18 +40,28 @@ def screen_runs(folder, corner, eyes, offsets):
                   f"offset_mv = {offset}\neye_min_mv = {eye}\n", "transient = 0\n")
 
 
-def test_screen_limit_is_the_third_worst_in_any_order(tmp_path):
-    screen_runs(tmp_path / "a", "slow", [30, 12, 50, 18, 25], [0] * 5)
-    screen_runs(tmp_path / "b", "slow_screen_below_-1.0", [25, 18, 50, 12, 30], [0] * 5)
-    screen_runs(tmp_path / "b", "slow_lowrc", [1, 2, 3], [0] * 3)
-    assert records.screen_limit(tmp_path / "a", "slow") == 25
-    assert records.screen_limit(tmp_path / "b", "slow") == 25
+def nominal_run(folder, corner, eye_min):
+    write_run(folder, "decision", corner, f"eye_min_mv = {eye_min}\neye_one_mv = 52\neye_zero_mv = 48\n",
+              "errors = 0\nworst_one_mv = 50\nworst_zero_mv = 40\n")
 
 
-def test_screen_limit_needs_the_eye(tmp_path):
-    write_run(tmp_path, "decision", "slow_sample_1", "offset_mv = 1\n")
+def test_screen_level_known_answer(tmp_path):
+    nominal_run(tmp_path, "slow", 40)
+    nominal_run(tmp_path, "tt", 60)
+    assert records.screen_level(tmp_path, "slow", 0.75) == pytest.approx(30)
+    assert records.screen_level(tmp_path, "tt", 0.5) == pytest.approx(30)
+
+
+def test_screen_level_needs_the_nominal_eye_and_a_fraction(tmp_path):
+    write_run(tmp_path, "decision", "slow", "offset_mv = 1\n")
     with pytest.raises(MeasureError):
-        records.screen_limit(tmp_path, "slow")
+        records.screen_level(tmp_path, "slow", 0.75)
+    nominal_run(tmp_path, "tt", 60)
+    for fraction in (0, 1.5, -0.5):
+        with pytest.raises(MeasureError):
+            records.screen_level(tmp_path, "tt", fraction)
+    with pytest.raises(MeasureError):
+        records.screen_level(tmp_path, "fast", 0.75)
 
 
 def test_screen_report_known_answer(tmp_path):
@@ -61,7 +71,7 @@ def test_screen_report_known_answer(tmp_path):
     write_run(tmp_path / "worst", "decision", "slow_sample_1", "eye_min_mv = 40\n", "transient = 0\n")
     write_run(tmp_path / "nominal", "decision", "slow", "eye_one_mv = 52\neye_zero_mv = 48\n",
               "errors = 0\nworst_one_mv = 50\nworst_zero_mv = 40\n")
-    report = records.screen_report(tmp_path / "screen", tmp_path / "worst", tmp_path / "nominal", "slow")
+    report = records.screen_report(tmp_path / "screen", tmp_path / "worst", tmp_path / "nominal", "slow", count=1)
     assert "offset_mean_mv = 5.00" in report
     assert "offset_sigma_mv = 10.00" in report
     assert "nominal_eye_half_mv = 40.00" in report
@@ -78,6 +88,24 @@ def test_screen_report_needs_a_transient(tmp_path):
               "errors = 0\nworst_one_mv = 50\nworst_zero_mv = 40\n")
     with pytest.raises(MeasureError):
         records.screen_report(tmp_path / "screen", tmp_path / "worst", tmp_path / "nominal", "slow")
+
+
+def test_screen_report_needs_the_worst_samples_run(tmp_path):
+    # the worst DC sample must have run its transient, whichever order the samples come in
+    for name, eyes in (("a", [40, 30, 50]), ("b", [30, 50, 40])):
+        folder = tmp_path / name
+        screen_runs(folder / "screen", "slow", eyes, [1, 2, 3])
+        nominal_run(folder / "nominal", "slow", 45)
+        best = eyes.index(max(eyes)) + 1
+        write_run(folder / "worst", "decision", f"slow_sample_{best}", f"eye_min_mv = {max(eyes)}\n",
+                  "transient = 1\nerrors = 0\nmargin_mv = 40\n")
+        with pytest.raises(MeasureError):
+            records.screen_report(folder / "screen", folder / "worst", folder / "nominal", "slow", count=1)
+        worst = eyes.index(min(eyes)) + 1
+        write_run(folder / "worst", "decision", f"slow_sample_{worst}", f"eye_min_mv = {min(eyes)}\n",
+                  "transient = 1\nerrors = 0\nmargin_mv = 25\n")
+        report = records.screen_report(folder / "screen", folder / "worst", folder / "nominal", "slow", count=1)
+        assert "transient_samples = 2" in report
 
 
 def test_missing_folder_fails(tmp_path):
