@@ -31,7 +31,7 @@ benches named in the design notes.
        on every corner.
      - Row ``tia_pm`` (bench ``tia_loop``, main and replica, with the loop gain printed) at every corner, and
        once at ff, 70 C, 1.62 V.
-     - Met. ``tia_pm`` worst 59.9 degrees at ``slow_lowrc`` on the extracted core, loop gain 2.2 to 3.1.
+     - Met. ``tia_pm`` worst 59.96 degrees at ``slow_lowrc``, every drawn block extracted, loop gain 1.9 to 3.1.
    * - R2
      - At ss and 0 C the nfet_01v8_lvt and pfet_01v8 thresholds add up to more than the 1.40 V rail, so the
        inverters idle near threshold, the stage poles fall to 0.5 to 0.7 GHz and the loop keeps 5 to 10 degrees.
@@ -39,7 +39,7 @@ benches named in the design notes.
      - TIA sized at ss, 1.62 V, 0 C first, NMOS length from a threshold sweep, PMOS wells forward-biased
        about 0.3 V from a divider of ``vreg``, current at ff, 70 C checked against the regulator's range.
      - Own bench ``tia_op`` at slow, rows ``bandwidth`` and ``tia_pm`` at slow.
-     - Met. ``tia_op`` at slow: NMOS 18 mV and PMOS 23 mV over threshold; bandwidth 469 MHz at slow, extracted.
+     - Met. ``tia_op`` at slow: NMOS 18 mV and PMOS 23 mV over threshold; bandwidth 469.8 MHz at slow (``signoff run``, extracted).
    * - R3
      - The pass gate and the FVF node X leave their window (about 0.15 to 1.25 V) at 5 mA on the slow corner
        and at 0.1 mA on the fast corner, so I5 or M10 drops out of saturation and the fast loop loses its gain.
@@ -56,14 +56,14 @@ benches named in the design notes.
      - ``vctl`` held low until the bias is up, then released with a limited slew.
      - Rows ``ldo_start_overshoot`` and ``ldo_start_settle`` at every corner, once more with the fastest
        error-amplifier bias.
-     - Met on the schematic. No overshoot and 6.45 us at worst. The fast corner, with the low resistor and the largest bias current, is the run with the fastest error amplifier.
+     - Met. No overshoot and 6.37 us at worst (slow, ``signoff run``, drawn blocks extracted). The fast corner, with the low resistor and the largest bias current, is the run with the fastest error amplifier.
    * - R5
      - An NMOS-input StrongARM at the 0.6 V common mode of the buffer decides in 1.2 ns or more on the slow
        corner, twice the time available.
      - serious
      - PMOS-input StrongARM (pfet_01v8_lvt pair) on ``vdd``, decision and SR latch within 0.5 ns at slow.
      - Own bench ``cmp_delay`` at ss, 1.62 V, 0 C, common mode 0.50 to 0.75 V, +-10 mV; row ``prbs`` at slow.
-     - Met. ``cmp_delay`` gives 480 ps at slow and 484 ps at ``slow_lowrc``; ``prbs`` counts 0 errors at every corner.
+     - Met on the schematic (480 ps at slow), missed drawn. The drawn comparator gives 628 ps at slow and 650 ps at ``slow_lowrc`` in ``cmp_delay``, and 617 ps from 5 mV into the self-test's flip-flop (``signoff/comparator.toml``), listed as pending. ``prbs`` counts 0 errors at every corner.
    * - R6
      - A 4 um^2 NMOS pair and a quarter-scale first inverter use up a 7 mV sigma budget against a 30 mV
        half-swing before the buffers and the current copy are counted.
@@ -71,20 +71,20 @@ benches named in the design notes.
      - Transimpedance raised to 63.5 dBOhm so the half-swing is 37 mV or more, comparator pair of 10 um^2
        or more, 5.6 mV sigma budgeted in total.
      - Row ``decision_mismatch`` (20 samples, margin of each printed), a 200-sample make target.
-     - Met for 20 samples (``decision_mismatch``, 0 errors). The 200-sample run is recorded in the design notes.
+     - Met for 20 samples (``decision_mismatch``, 0 errors, worst margin 36.2 mV at tt) and 20 samples at each slow corner (``decision_mismatch_slow``). The 200-sample screens are in ``doc/mismatch.md`` (Y5).
    * - R7
      - A sent 1 lowers ``out``. With ``out`` on ``inp`` the self-test reads every 1 as 0 and counts 127 errors.
      - moderate
      - ``out`` on ``inn`` and the replica on ``inp``, so ``dout`` is 1 for a sent 1.
      - Row ``prbs_typical``; the comparator model of the logic bench.
-     - Met. ``prbs_typical`` counts 0 errors. The logic bench is pending.
+     - Met. ``prbs_typical`` counts 0 errors, and the logic bench's model of the channel returns the sent bit as ``dout`` (row ``logic_bench``).
    * - R8
      - The injector steps 0.2 to 0.8 ns after the clock, so a 2.5 ns sampling lag leaves a lone 1 up to
        7 mV short on the slow corner.
      - moderate
      - ``clk_cmp`` 3.0 ns behind the logic clock, ISI budgeted at 3 mV.
      - Bench ``prbs`` at slow prints the worst 1 and the worst 0 against the replica at the sampling instant.
-     - Met. ``prbs`` gives worst one and worst zero of 52/50 mV at slow and 41/34 mV at ``slow_lowrc``, extracted.
+     - Met. ``prbs`` gives worst one and worst zero of 51.1/51.0 mV at slow and 41.9/33.5 mV at ``slow_lowrc``, extracted.
    * - R9
      - A 610 ns run ends before the 127th bit is counted, and a stuck or unknown ``dout`` can read as no error.
      - moderate
@@ -98,14 +98,14 @@ benches named in the design notes.
      - moderate
      - A10 (1 + T_slow) of 30 dB or more at 100 kHz on the slow corner, error-amplifier gain of 36 dB or more.
      - Row ``ripple_100k`` at every corner; the ``.ac`` from ``vdd`` to ``vctl`` in ``ldo_op``.
-     - Met. ``ripple_100k`` is 38.2 dB or more at every corner, and the regulator alone gives 32.9 dB or more at 100 kHz (``ldo_op``).
+     - Met. ``ripple_100k`` is 39.0 dB or more at every corner (``signoff run``, extracted), and the regulator alone gives 32.9 dB or more at 100 kHz (``ldo_op``).
    * - R11
      - Arithmetic slips: the ``iref`` source loses 0.6% (0.8% cold), 1 dB low is -10.9%, ``vreg`` may carry
        6 nV/sqrt(Hz), and the PRBS run was 2 ns short.
      - moderate
      - Corrected in the plan. R_F is p+ poly (-8.7% at the low corner, +2.2% at 70 C).
      - Rows ``injector_error``, ``injector_error_mismatch``, ``noise``, ``transimpedance`` at fast.
-     - Met. Injector 0.065 dB, mismatch 0.276 dB, noise 5.95 pA/rtHz, transimpedance 62.04 dBOhm at fast, extracted.
+     - Met. Injector 0.065 dB, mismatch 0.344 dB, noise 5.93 pA/rtHz, transimpedance 62.04 dBOhm at fast, every drawn block extracted.
    * - S1
      - Both start-up rows judged ``vreg`` against its own final value. A regulator whose bias stays in its
        zero-current state, or whose ``vctl`` is never released, rests at 0 V or at M10's VSG (about 0.6 V),
@@ -121,13 +121,13 @@ benches named in the design notes.
      - serious
      - Mirrored FVF: M10's current returns to X through a 1:8 mirror, X carries 9 pF, two current comparators on a copy of M10's current pull X (and VG) with the droop or the rise, output capacitor 180 pF. Reviewed as a plan (W1 to W5) before it was designed.
      - Own bench ``ldo_step``, 100 ns and 1 ns edges, five corners.
-     - Improved, aim missed. 89 to 113 mV of undershoot and 92 to 117 mV of overshoot, settling in 0.23 to 1.77 us, against 100 mV and 1 us. Listed as pending. 1 ns edges: 208 to 232 mV, recorded.
+     - Improved, aim missed. 92 to 121 mV of undershoot and 95 to 116 mV of overshoot, settling in 0.82 to 1.78 us, against 100 mV and 1 us (``ldo_step``, schematic, with the follower's damping). Listed as pending. 1 ns edges: 223 to 247 mV, recorded.
    * - V2
      - The regulator alone rejected 16 dB at 100 kHz at slow (9.2 dB at ``slow_lowrc``), and ``ripple_100k`` was 29.2 dB at ff, 70 C, 1.62 V with high R and C.
      - serious
      - The error amplifier was not the cause (its own transfer is -22 to -27 dB). M7 sat in triode and VG followed X by 0.66; M8 is now lvt and M7 a wide lvt device in its own well on VG.
      - Row ``ripple_100k`` at five corners; ``ldo_op`` prints the error amplifier's ``vdd``-to-``vctl`` figure beside the regulator's.
-     - Met. Regulator alone 32.9 dB or more, ``ripple_100k`` 38.2 dB or more. The stretch row ``ripple_10m`` fell to 11.3 dB and stays listed.
+     - Met. Regulator alone 32.9 dB or more, ``ripple_100k`` 39.0 dB or more. The stretch row ``ripple_10m`` gives 11.1 dB at fast and stays listed.
    * - V3
      - At ff, 1.98 V, 70 C, 0.1 mA, M10 was 228 to 349 mV out of saturation and the fast loop's DC gain was 2.3, so ``ldo_fast_pm_light`` passed only because the loop had no gain.
      - serious
@@ -139,37 +139,37 @@ benches named in the design notes.
      - serious
      - C_F alone traded margin for bandwidth on the extracted core. Stage 2's load is a third wider, which lowers the loop gain at ss from 4.0 to 3.0, and C_F is 160 fF.
      - Corner ``slow_lowrc``; rows ``tia_pm``, ``prbs``.
-     - Met. 59.9 degrees at ``slow_lowrc`` on the extracted core, 276 MHz at ``fast_highrc``, 62.04 dBOhm at fast.
+     - Met. 59.96 degrees at ``slow_lowrc``, 276.6 MHz at ``fast_highrc``, 62.04 dBOhm at fast, every drawn block extracted.
    * - V5
      - The channel draws 5.9 mA from ``vreg`` at fast (6.3 mA after the replica fix), over the 5 mA of the margin row.
      - moderate
      - The fast loop's margin is printed at 8 mA too.
      - ``ldo_loop``, five corners.
-     - Met. 75.6 degrees or more at 8 mA.
+     - Met. 56.2 degrees or more at 8 mA, and 107.5 degrees or more on the channel's own load in test mode, 8.11 mA at fast (``ldo_loop``, schematic regulator).
    * - V6
      - The replica sat 10 to 18 mV toward the idle level, so at slow the worst one kept 75 mV and the worst zero 38 mV.
      - moderate
      - The replica's third stage carries R_F's current, half of the core's, at a quarter of the core's widths, so it was starved at ss. It is now at half scale, with the core's R_F.
      - ``prbs`` worst one and worst zero at five corners.
-     - Met. The smaller is 0.81 of the larger or more at every corner (41/34 mV at ``slow_lowrc``).
+     - Met. The smaller is 0.80 of the larger or more at every corner (41.9/33.5 mV at ``slow_lowrc``, ``prbs``, extracted).
    * - V7
      - The injector's off side dumped into ``vdd``, and ``out`` moved the wrong way by up to 110 mV at each rising bit at fast.
      - moderate
      - Off current into a node ``dump`` held at the level of ``in`` by a small OTA and a native follower; narrower steering switches.
      - Own bench ``glitch``; ``prbs`` prints the glitch at five corners.
-     - Met. 1.0 to 4.8 mV in ``glitch``, the level a photodiode step of the same size gives.
+     - Met. 1.0 to 4.8 mV in ``glitch`` (schematic injector), the level a photodiode step of the same size gives. In ``prbs`` with the drawn injector the wrong-way excursion at a rising bit is 1.5 to 11.6 mV (``slow_lowrc``).
    * - V8
      - The comparator decided in 620 ps at slow against 0.5 ns.
      - moderate
      - lvt latch PMOS, stronger tail and reset, a faster output latch.
      - ``cmp_delay``; slack to the capture edge at ss, 70 C, 1.62 V.
-     - Met. 480 ps at slow, 484 ps at ``slow_lowrc``, slack 133 to 228 ps at ss, 70 C, 1.62 V.
+     - Met on the schematic (480 ps at slow, 484 ps at ``slow_lowrc``). Drawn, 617 ps at slow from 5 mV, pending (R5).
    * - V9
      - Start-up at ff, 1.98 V, 70 C with high R and C settled in 9.0 us against 10 us.
      - moderate
      - X was pinned at the top of its window. The revised regulator releases it.
      - Corner ``fast_highrc``; row ``ldo_start_settle``.
-     - Met. 5.72 us at ``fast_highrc``, 6.36 us worst at slow.
+     - Met. 5.74 us at ``fast_highrc``, 6.37 us worst at slow (``ldo_start``, drawn blocks extracted).
    * - V10
      - Once ``tia_core`` is extracted, the subcircuits between which ``tia_loop`` opened the loop no longer exist.
      - serious
@@ -187,7 +187,7 @@ benches named in the design notes.
      - serious
      - Rz about 200 Ohm; 0.45 coupling and a 180 pF output capacitor put the 8 mA crossing at 22 to 30 MHz, under the follower's resonance.
      - ``ldo_loop`` at 0.1, 5 and 8 mA, five corners; ``ldo_step`` with 1 ns edges.
-     - Met. 54.3 degrees or more at 0.1 mA, 81.8 at 5 mA, 75.6 at 8 mA. The 1 ns step at 8 mA was not run.
+     - Met. 52.2 degrees or more at 0.1 mA, 66.5 at 5 mA and 56.2 at 8 mA with the follower's wire estimates and damping (X5). The 1 ns step at 8 mA was not run.
    * - W2
      - M7's VSG at ff, 70 C is 0.15 V, so X reaches 1.64 V at 0.1 mA and 1.98 V, and a mirror at 0.4 V of overdrive puts MP2 in triode.
      - serious
@@ -205,7 +205,7 @@ benches named in the design notes.
      - moderate
      - A 1:8 mirror cuts the mirror's noise current at X.
      - Row ``noise`` at slow, 70 C.
-     - Met. 5.95 pA/rtHz, extracted core. The ``vreg`` noise by itself was not measured.
+     - Met. 5.93 pA/rtHz, extracted. The ``vreg`` noise by itself was not measured.
    * - W5
      - At slow and ``slow_lowrc`` with 8 mA, I5's margin depends on M7's bulk, which the plan left open (60 mV with the bulk on ``vdd``).
      - moderate
@@ -235,7 +235,7 @@ benches named in the design notes.
      - serious
      - Either latch output, once high, shorts the preamp outputs until the latch resets, so each decision starts from zero.
      - Own bench ``cmp_delay`` prints ``memory_mv``, the smallest overdrive decided right after seven bits of the other sign, at slow and ``slow_lowrc``.
-     - @@X4@@
+     - Improved, aim missed. ``memory_mv`` 3 mV at slow and 2 mV at ``slow_lowrc`` with the comparator drawn (1.5 mV on the schematic), about 9 mV before. Listed as pending. The drawn comparator's delay at slow, 617 ps from 5 mV against 500 ps, is pending too.
    * - X5
      - At 8 mA (tt) the regulator's fast loop had 6 dB of gain margin at the super-source follower's resonance near 79 MHz, and ``vg``, ``x`` and ``y`` carried no wire estimate.
      - serious
@@ -247,7 +247,7 @@ benches named in the design notes.
      - moderate
      - reltol 1e-3 with a 100 ps step (the margins move by under 0.02 mV against 1e-4 and 20 ps), the KLU solver, and the replicas' rail headers in 20 um fingers, which took a third of the extracted devices out.
      - ``prbs`` at tt on one core, timed.
-     - @@X6@@
+     - Met. 4 min 11 s (251 s of CPU) at tt on one core with the machine half loaded, and 4 min 36 s wall during a whole ``signoff run`` with nine other simulations on eight cores; margins within 0.01 mV of the default solver's.
    * - X7
      - ``prbs`` and ``decision`` never ran at ss, 1.62 V, 70 C or ff, 1.62 V, 0 C, nor at sf and fs.
      - moderate

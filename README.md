@@ -101,6 +101,7 @@ Each is a patch, applied by `signoff` to a copy of the project, that must turn a
 |---|---|---|
 | `injector_reference_half_width` | injector reference sink at half a unit's width; also moves the model's injector error from 0.06 to 6.7 dB | `injector_error` |
 | `ldo_cf_left_out` | CF of the regulator's Rz-CF left out | `ldo_fast_pm_light` at every corner |
+| `ldo_damping_left_out` | the follower's damping MIM on `y` left out | `ldo_gain_margin` at every corner |
 | `prbs_clock_stopped` | comparator clock of the PRBS testbench left at DC | `prbs_typical` |
 | `logic_prbs_tap` | PRBS feedback from the wrong tap | `logic_bench` |
 | `logic_bit_reset` | `bit` left out of the reset | `logic_reset` |
@@ -108,23 +109,17 @@ Each is a patch, applied by `signoff` to a copy of the project, that must turn a
 
 ### Records
 
-Longer records are make targets, run outside CI. `make crossings` runs each block's short benches at the five crossings of the specification's ranges and writes `doc/crossings.md`. `make mismatch` runs the decision bench at 200 samples: no wrong decision, a worst margin of 23.4 mV and a mean of 7.3 sigma (design notes, Mismatch). Both records were last run before the 0.8 pF band limit on `out` went in, and were not run again. That MIM lowers the bandwidth by 13 MHz at `fast_highrc` and leaves the worst margin of the 20-sample decision row at 34.1 mV (34.2 mV before), but it takes the self-test's worst zero at slow from 50 to 27 mV (design notes, Sensitivity at the fast corner). `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`). Even code 1 (5 uApp) makes no error at any corner without mismatch, with a worst margin of 0.9 mV at fast, so the tester's second code is code 1, recorded only. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches, `prbs` and `decision` among them, at the crossings of the specification's ranges and at sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and writes `doc/crossings.md`. @@CROSS@@ `make mismatch` screens 200 mismatch samples of the decision at each of tt, slow, `slow_lowrc` and sf by operating points, runs the transient on the worst of them, and writes `doc/mismatch.md`. @@MISM@@ `make model-records` writes `doc/model_records.md`, run again for this revision. `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`). It was last run before this revision (with the band limit on `out` and schematic replicas) and was not run again, so its finding that code 1 makes no error at any corner is not shown for the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 
-The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 113 mV of undershoot and 117 mV of overshoot at the five corners, and settles within 2 mV in up to 1.77 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 232 mV, recorded only.
+The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 120.5 mV of undershoot (`fast_highrc`) and 115.7 mV of overshoot (slow) at the five corners, and settles within 2 mV in up to 1.78 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 247 mV, recorded only. Entering test mode (own bench `test_entry`) moves `vreg` by up to 58.7 mV and settles within 2 mV in up to 1.99 us.
 
-Everything still open is in `signoff/pending`, which `make test` prints: the load-step aim and the stretch row at 10 MHz, each with its best figure and three recorded attempts. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the plan's reviews in `doc/design_review.rst`.
+`prbs`, the longest bench, takes @@PRBST@@ on one core at tt with the drawn blocks extracted.
+
+Everything still open is in `signoff/pending`, which `make test` prints, each row with its best figure and the attempts made: the regulator's load-step aim, the two stretch rows (10 MHz ripple and sensitivity), the test-mode load at fast, the comparator's delay at slow and its bit memory. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the reviews in `doc/design_review.rst`.
 
 ### Release
 
-`signoff run --release` was run on every configuration, and its last lines read:
-
-| Configuration | Verdict |
-|---|---|
-| `signoff/kregfront.toml` (`-j 5`, 21 minutes) | SIGNOFF PASS kregfront: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
-| `signoff/tia_core.toml` | SIGNOFF PASS tia_core: 6 passed; not applicable: lef, rebuilt, goals |
-| `signoff/tia_buffer.toml` | SIGNOFF PASS tia_buffer: 5 passed; not applicable: lef, rebuilt, goals, faults |
-
-The three passed items of the channel are the lock, every row of the specification at five corners, and the five planted faults. The stretch row at 10 MHz is printed as missed, and the pending list keeps it and the regulator's load-step aim, neither of which is a row that `signoff` judges.
+@@RELEASE@@
 
 ## Running it
 
@@ -132,9 +127,9 @@ The three passed items of the channel are the lock, every row of the specificati
 make          # builds the self-test logic and runs the whole channel's PRBS bench at tt
 make test     # the CI check: unit tests, signoff run on every configuration, the pending list
 make op       # own operating-point and block benches at tt and slow
-make layout   # the drawn TIA core and buffer, into build/layout
+make layout   # the six drawn blocks, into build/layout
 make crossings  # short benches at the crossings of the ranges, writes doc/crossings.md
-make mismatch   # the decision bench at 200 mismatch samples
+make mismatch   # the decision at 200 mismatch samples per corner, writes doc/mismatch.md
 make pictures   # the layout pictures in doc/
 make flow       # the self-test block through the OpenROAD flow, into build/flow
 make model-records  # the model at every corner, writes doc/model_records.md
@@ -144,14 +139,14 @@ make datasheet  # doc/datasheet.md and its plots from the last signoff run
 
 Both `make` and `make test` install the Python packages they need (`requirements.txt`) and check for their tools first. `.ci/run` also installs `make` from Debian's packages and then runs `make test`.
 
-The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, Magic (for the layout and its extraction), KLayout (for the pictures only), OpenROAD with Yosys and the stock flow scripts under `FLOW_HOME` (for `selftest`), the SKY130 kit under `PDK_ROOT`, Python 3 (matplotlib for the datasheet's plots) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/kregfront.toml` ends SIGNOFF PASS, with the two rows of the pending list printed beside it, and so do the drawn blocks' own configurations, `signoff/tia_core.toml` and `signoff/tia_buffer.toml`, and the core's configuration also plants a layout fault (the PMOS well strapped to `vreg`), which its LVS must catch.
+The project needs these tools on the machine: ngspice 45 with its d_cosim bridge `ivlng`, Icarus Verilog, Magic (for the layout and its extraction), KLayout (for the pictures only), OpenROAD with Yosys and the stock flow scripts under `FLOW_HOME` (for `selftest`), the SKY130 kit under `PDK_ROOT`, Python 3 (matplotlib for the datasheet's plots) and `signoff`. `signoff` is the project's sign-off command. It runs every bench at every corner and mismatch sample and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. The verdict of each configuration is in the Release table above. The core's configuration also plants a layout fault (the PMOS well strapped to `vreg`), which its LVS must catch.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the channel top `kregfront.sp` |
-| `layout/` | Magic scripts of the drawn TIA core and buffer, and the picture script |
+| `layout/` | Magic scripts of the six drawn blocks with their shared routines, and the picture script |
 | `rtl/` | `selftest.sv` |
 | `model/` | The Python model of the channel and its block decks |
 | `flow/` | The OpenROAD flow script, configuration and constraints of `selftest` |
