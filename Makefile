@@ -95,7 +95,7 @@ crossings: deps tools rtl layout
 # mismatch for the eye lost to ISI and the comparator. doc/mismatch.md is written from the runs.
 MISMATCH_CORNERS := tt slow slow_lowrc sf
 MISMATCH_SAMPLES ?= 200
-MISMATCH_SCREEN := 0.75
+MISMATCH_SCREEN := 0.85
 
 mismatch: deps tools rtl layout
 	@rm -rf build/mismatch; mkdir -p build/mismatch
