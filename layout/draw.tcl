@@ -60,6 +60,19 @@ proc ring_y {kind} {
     return [expr {[dict get $kind w] / 2.0 + [dict get $kind gate] + 0.51}]
 }
 
+# Gate stubs of a device: the upper gate row's contact at x upper and the lower row's at x
+# lower, each on m2 to the gate line at gate_x, which rises on m3.
+proc gate_stubs {upper lower y0 pad gate_x} {
+    set stub_top [expr {$y0 + $pad + 0.015}]
+    set stub_bottom [expr {$y0 - $pad - 0.015}]
+    via via1 $upper $stub_top 0 0 x
+    via via1 $lower $stub_bottom 0 0 x
+    rect metal2 $upper [expr {$stub_top - 0.13}] $gate_x [expr {$stub_top + 0.13}]
+    rect metal2 $lower [expr {$stub_bottom - 0.13}] $gate_x [expr {$stub_bottom + 0.13}]
+    via via2 $gate_x $stub_top 0 0 x
+    via via2 $gate_x $stub_bottom 0 0 x
+}
+
 # A multi-finger device with one dummy finger at each end. Sources sit on both sides of
 # every dummy, and the dummy gates tie to the source. Each strip carries metal only over
 # the end where its bar runs (drains at the top, sources at the bottom), which keeps the
@@ -104,14 +117,7 @@ proc device {cell kind fingers x0 y0 side gate_x drain_x source_x} {
         set upper $last
         set lower [expr {$last + $pitch}]
     }
-    set stub_top [expr {$y0 + $pad + 0.015}]
-    set stub_bottom [expr {$y0 - $pad - 0.015}]
-    via via1 $upper $stub_top 0 0 x
-    via via1 $lower $stub_bottom 0 0 x
-    rect metal2 $upper [expr {$stub_top - 0.13}] $gate_x [expr {$stub_top + 0.13}]
-    rect metal2 $lower [expr {$stub_bottom - 0.13}] $gate_x [expr {$stub_bottom + 0.13}]
-    via via2 $gate_x $stub_top 0 0 x
-    via via2 $gate_x $stub_bottom 0 0 x
+    gate_stubs $upper $lower $y0 $pad $gate_x
 
     # dummy gates to the outer sources
     set dummy [expr {$left + 0.5 * $pitch}]

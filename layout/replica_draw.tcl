@@ -43,14 +43,7 @@ proc device_odd {cell kind fingers x0 y0 side gate_x drain_x source_x} {
         set upper $last_odd
         set lower $last_even
     }
-    set stub_top [expr {$y0 + $pad + 0.015}]
-    set stub_bottom [expr {$y0 - $pad - 0.015}]
-    via via1 $upper $stub_top 0 0 x
-    via via1 $lower $stub_bottom 0 0 x
-    rect metal2 $upper [expr {$stub_top - 0.13}] $gate_x [expr {$stub_top + 0.13}]
-    rect metal2 $lower [expr {$stub_bottom - 0.13}] $gate_x [expr {$stub_bottom + 0.13}]
-    via via2 $gate_x $stub_top 0 0 x
-    via via2 $gate_x $stub_bottom 0 0 x
+    gate_stubs $upper $lower $y0 $pad $gate_x
 
     # left dummy gate to the outer source, right dummy gate and outer strip to the drain
     set dummy [expr {$left + 0.5 * $pitch}]
