@@ -271,7 +271,7 @@ benches named in the design notes.
      - minor
      - The datasheet gives supply power at every corner, and the design notes say what the fast corner's current costs the regulator.
      - Own stretch row ``power_corners`` (every corner, in use).
-     - Fixed. Power in use 1.60 mW at slow, 4.27 mW at tt and 11.43 mW at fast (``power_corners``, extracted); the datasheet gives all five corners, and the design notes (Current at fast) the regulator's load.
+     - Fixed. Power in use 1.71 mW at slow, 4.37 mW at tt and 11.55 mW at fast (``power_corners``, extracted); the datasheet gives all five corners, and the design notes (Current at fast) the regulator's load.
    * - Y1
      - With the comparator's and the copy's shares taken out, the replica chain against the main one gave 6 to 8 mV of threshold sigma, what a quarter-scale replica's gate area gives. The replicas and the comparator also drew current in use.
      - serious

@@ -20,7 +20,7 @@ These notes keep the failures we met while bringing up the channel, with the cau
 
 **Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
 
-**Current at fast.** The inverters sit on a fixed rail, so their current spreads about 7 to 1 from slow to fast. Supply power in use (`power_corners`, `test` low) is 1.60 mW at slow, 4.27 mW at tt and 11.43 mW at fast. At fast the regulator carries less than the 5.77 mA that the channel draws from `vdd` in use, and 8.11 mA in test mode with the replicas on (`ldo_loop`, `i_channel_ma`). The test-mode load is just over the 0.1 to 8 mA for which the regulator was designed, and `ldo_loop` opens the loop on the channel's own load too, where it keeps 117 degrees and 18.9 dB at fast. The price of the fast corner is the regulator's 8 mA point. The follower's resonance sets the gain margin there (12.5 dB at tt, the worst of the five corners, `ldo_loop`).
+**Current at fast.** The inverters sit on a fixed rail, so their current spreads about 7 to 1 from slow to fast. Supply power in use (`power_corners`, `test` low) is 1.71 mW at slow, 4.37 mW at tt and 11.55 mW at fast (`signoff run signoff/kregfront.toml`, drawn blocks extracted). At fast the regulator carries less than the 5.83 mA that the channel draws from `vdd` in use, and 8.11 mA in test mode with the replicas on (`ldo_loop`, `i_channel_ma`). The test-mode load is just over the 0.1 to 8 mA for which the regulator was designed, and `ldo_loop` opens the loop on the channel's own load too, where it keeps 117 degrees and 18.9 dB at fast. The price of the fast corner is the regulator's 8 mA point. The follower's resonance sets the gain margin there (12.5 dB at tt, the worst of the five corners, `ldo_loop`).
 
 ## Layout of the TIA core and buffer
 
