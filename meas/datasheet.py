@@ -280,6 +280,7 @@ SELFTEST_FIGURES = [
     ("worst_one_mv", "Worst one (mV)", "{:.1f}"),
     ("worst_zero_mv", "Worst zero (mV)", "{:.1f}"),
     ("glitch_rise_mv", "Glitch at a rising bit (mV)", "{:.1f}"),
+    ("threshold_offset_mv", "Threshold offset (mV)", "{:+.1f}"),
 ]
 
 

@@ -198,8 +198,11 @@ def test_selftest_table_reads_each_corner(tmp_path):
     folder = tmp_path / "spec" / "prbs" / "tt"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("errors = 0\ndecisions = 134\nworst_one_mv = 53.0\nworst_zero_mv = 45.1\n"
-                                     "glitch_rise_mv = 1.1\n")
-    assert "| tt | 0 | 134 | 53.0 | 45.1 | 1.1 |" in datasheet.selftest_table(str(tmp_path), ["tt"])
+                                     "glitch_rise_mv = 1.1\nthreshold_offset_mv = 3.95\n")
+    assert "| tt | 0 | 134 | 53.0 | 45.1 | 1.1 | +4.0 |" in datasheet.selftest_table(str(tmp_path), ["tt"])
+    (folder / "post.log").write_text("errors = 0\ndecisions = 134\nworst_one_mv = 45.1\nworst_zero_mv = 53.0\n"
+                                     "glitch_rise_mv = 1.1\nthreshold_offset_mv = -3.95\n")
+    assert "| tt | 0 | 134 | 45.1 | 53.0 | 1.1 | -4.0 |" in datasheet.selftest_table(str(tmp_path), ["tt"])
     (folder / "post.log").write_text("errors = 0\n")
     with pytest.raises(MeasureError):
         datasheet.selftest_table(str(tmp_path), ["tt"])

@@ -131,6 +131,6 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 | 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
 | 2 | 1 | 5 uApp | recorded only | |
 
-Code 12 is the test. The second step runs the lowest code at which the channel makes no error at any corner, which is code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (@@SIGMA_TT@@ mV sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 14 us per die, most of it the 10 us wait after power-up and the 3 us entry into test mode, and each code takes 135 cycles (0.54 us).
+Code 12 is the test. The second step runs the lowest code at which the channel made no error at any corner, code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). That record was made before the threshold path was drawn and the band limit came off `out`, and was not made again for this revision. Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (6.74 mV of threshold sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 14 us per die, most of it the 10 us wait after power-up and the 3 us entry into test mode, and each code takes 135 cycles (0.54 us).
 
 **What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.
