@@ -111,7 +111,15 @@ The replicas, the comparator and the injector's reference serve only the self-te
 
 ## Mismatch
 
-`make mismatch` runs `decision` at tt with 200 mismatch samples (schematic, with the TIA core and buffer extracted). No sample made a wrong decision. The worst margin at a sampling instant was 23.4 mV, and the margin's mean was 43.5 mV with a sigma of 5.93 mV, so the mean sits 7.3 sigma from the threshold, against the 6 sigma that the decision budget asks for. The sigma is a little over the 5.6 mV of the budget.
+A transient sample of the whole channel costs over half a minute, so the decision's mismatch is screened by operating points. `decision` first solves three of them (no current, a sent zero, a sent one), which give both eye halves of `out` against `ref` and the threshold's offset from the centre of the eye, and runs its transient only when the smaller eye half lies below a screen level. `make mismatch` takes 200 samples at each of tt, slow, `slow_lowrc` and sf with every drawn block extracted, and runs the transient on each sample below 0.85 of the nominal DC eye half, which takes in the three worst (the record fails otherwise). The offset's sigma from the operating points holds the replica chain against the main one and the copy's current. The comparator's own offset and its memory enter only the transients.
+
+| Corner | Offset mean (mV) | Offset sigma (mV) | Worst DC eye half (mV) | Nominal eye half (mV) | Eye half over sigma | Transients | Wrong decisions |
+|---|---|---|---|---|---|---|---|
+@@MISMATCH_TABLE@@
+
+No transient made a wrong decision. @@MISMATCH_TEXT@@
+
+**The replica's random part.** The replicas' stages 1 and 2 have three quarters of the core's fingers, about three times the gate area of a quarter-scale replica, which by area alone should bring the replica chain against the main one to about 4.5 mV. The operating-point sigma above, which leaves the comparator out, is @@SIGMARANGE@@ instead, because the main chain's own devices (4.2 mV at tt, schematic) and the copy's current add to it. A signed trim on `rin`, searched by `selftest` before the PRBS test, would take it further and is not built.
 
 ## Self-test logic in the benches
 
