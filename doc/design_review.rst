@@ -217,7 +217,7 @@ benches named in the design notes.
      - serious
      - The causes are fixed under X2 to X4 and Y1. ``decision`` sends the worst runs of PRBS-7 (seven ones, a lone zero, one, six zeros, a lone one), and the own row ``decision_mismatch_slow`` holds it at slow and ``slow_lowrc``.
      - Rows ``decision_mismatch_slow`` (20 samples at slow and ``slow_lowrc``), ``decision_mismatch`` (20 at tt), ``decision_nominal`` (every corner).
-     - @@X1@@
+     - Met. ``decision_mismatch_slow``: 0 wrong decisions over 40 samples, worst margin 19.6 mV at ``slow_lowrc``; ``decision_mismatch`` 0 over 20 at tt (worst 36.2 mV); ``decision_nominal`` 0 at every corner. The threshold sigma by operating points is 6.7 to 7.4 mV (``make mismatch``), over the 5.6 mV budget (Y1).
    * - X2
      - The 0.8 pF band limit on ``out`` took the bandwidth at slow from 469 to 281 MHz and the self-test's worst zero at slow from 50 to 27 mV, for a stretch figure.
      - serious
@@ -277,7 +277,7 @@ benches named in the design notes.
      - serious
      - The replicas' devices grew to about three times the gate area. A ``test`` input powers the replicas, the comparator and the injector's reference down in use.
      - ``make mismatch`` (threshold sigma per corner); own bench ``test_entry`` (entering test mode settles before ``enable``); row ``power`` with ``test`` low.
-     - @@Y1@@
+     - Partly met. ``test`` powers the three blocks down (power in use 4.37 mW at tt), and entering test mode settles within 2 us (``test_entry``, 58.7 mV step at ``fast_highrc``). The replicas have three quarters of the core's fingers in stages 1 and 2, but the sigma by operating points stays at 6.7 to 7.4 mV and the eye half over sigma at ``slow_lowrc`` is 4.36 against 6. The trim on ``rin`` is not built. Listed as pending.
    * - Y5
      - A transient sample of ``decision`` costs over a minute, so 200 samples at four corners would take about 12 core-hours.
      - moderate
