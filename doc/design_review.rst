@@ -229,7 +229,7 @@ benches named in the design notes.
      - serious
      - ``tia_replica`` and ``buffer_replica`` are drawn with the core's and buffer's finger widths and style, with the MIM dummy on the input, and every channel row runs them extracted.
      - ``prbs`` prints ``threshold_offset_mv`` at the five corners, and ``make crossings`` at sf (1.62 V, 0 C) and fs (1.98 V, 70 C); own configuration ``signoff/replica.toml``.
-     - @@X3@@
+     - Met. ``threshold_offset_mv`` -1.8, +0.0 and -1.7 mV at tt, slow and fast (``signoff run``), -1.2 mV at sf and -2.8 mV at fs (``make crossings``), all extracted. Outside the named points the offset reaches +4.2 mV at ``slow_lowrc``, -4.0 mV at ``fast_highrc`` and -5.6 mV at ss, 1.62 V, 70 C.
    * - X4
      - The comparator's preamp held the last bit: after a run of ones a zero needed about 9 mV of overdrive at slow.
      - serious
@@ -253,7 +253,7 @@ benches named in the design notes.
      - moderate
      - ``make crossings`` runs both benches, and the sf and fs points, after this revision.
      - ``make crossings`` (``doc/crossings.md``).
-     - @@X7@@
+     - Run. ``doc/crossings.md`` was made again for this revision with ``prbs`` and ``decision`` at every crossing, and no run made a wrong decision.
    * - X8
      - ``tia_loop`` loaded the TIA with 100 fF only, not the channel's wire estimates and comparator input on ``out``.
      - moderate
@@ -283,4 +283,4 @@ benches named in the design notes.
      - moderate
      - ``decision`` first takes three operating points (no current, a sent zero, a sent one) and runs its transient only below a screen level. ``make mismatch`` screens 200 samples at tt, slow, ``slow_lowrc`` and sf and runs the transient on the worst three of each.
      - ``make mismatch`` (``doc/mismatch.md``).
-     - @@Y5@@
+     - Partly met. The screen ran 200 samples at tt, slow and ``slow_lowrc`` with the transient on the worst 38 to 57 of each: no wrong decision, eye half over sigma 7.42, 7.00 and 4.36 (the last pending). The sf screen was stopped after 92 samples and is not recorded (pending).

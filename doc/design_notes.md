@@ -115,11 +115,13 @@ A transient sample of the whole channel costs over half a minute, so the decisio
 
 | Corner | Offset mean (mV) | Offset sigma (mV) | Worst DC eye half (mV) | Nominal eye half (mV) | Eye half over sigma | Transients | Wrong decisions |
 |---|---|---|---|---|---|---|---|
-@@MISMATCH_TABLE@@
+| tt | -0.58 | 6.74 | 30.88 | 50.05 | 7.42 | 38 | 0 |
+| slow | -0.08 | 7.41 | 30.45 | 51.90 | 7.00 | 51 | 0 |
+| `slow_lowrc` | +4.10 | 7.31 | 14.20 | 31.86 | 4.36 | 57 | 0 |
 
-No transient made a wrong decision. @@MISMATCH_TEXT@@
+No transient made a wrong decision (`doc/mismatch.md`). The worst transient margins are 29.7 mV at tt, 30.1 mV at slow and 11.9 mV at `slow_lowrc`. At tt and slow the nominal eye half is 7.4 and 7.0 sigmas, over the aim of 6, but at `slow_lowrc` it is 4.36, because the eye there is the smallest (31.9 mV) and the offset's mean already sits 4.1 mV toward the idle level. That miss stays pending. The sf corner's screen was stopped after 92 of its 200 samples and is not recorded.
 
-**The replica's random part.** The replicas' stages 1 and 2 have three quarters of the core's fingers, about three times the gate area of a quarter-scale replica, which by area alone should bring the replica chain against the main one to about 4.5 mV. The operating-point sigma above, which leaves the comparator out, is @@SIGMARANGE@@ instead, because the main chain's own devices (4.2 mV at tt, schematic) and the copy's current add to it. A signed trim on `rin`, searched by `selftest` before the PRBS test, would take it further and is not built.
+**The replica's random part.** The replicas' stages 1 and 2 have three quarters of the core's fingers, about three times the gate area of a quarter-scale replica, which by area alone should bring the replica chain against the main one to about 4.5 mV. The operating-point sigma above, which leaves the comparator out, is 6.7 to 7.4 mV instead, because the main chain's own devices (4.2 mV at tt, schematic) and the copy's current add to it. A signed trim on `rin`, searched by `selftest` before the PRBS test, would take it further and is not built.
 
 ## Self-test logic in the benches
 
