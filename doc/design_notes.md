@@ -107,7 +107,7 @@ The replicas, the comparator and the injector's reference serve only the self-te
 
 **Entering test mode.** Raising `test` powers the replicas, a load step on `vreg` that grows with the corner's current. The own bench `test_entry` raises it at 0.2 us (schematic regulator, drawn blocks extracted). `vreg` moves by 28.6 mV at slow, 38.7 mV at tt and 58.7 mV at `fast_highrc`, and settles within 2 mV, with `ref` within 1 mV, in 0.81 to 1.99 us (the longest at `fast_highrc`). The production test therefore raises `test` 3 us before `enable`.
 
-**Threshold drawn as the core.** With schematic replicas of multi-finger devices, `ref` sat 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs, because the kit shifts a device's corner threshold by its finger width while the drawn core is one device a finger. Both replicas are now drawn with the core's and buffer's finger widths, and every channel bench runs them extracted. The first headers, in 5 um fingers, put 400 devices into the extracted replicas, half their count, and `prbs` took 8 min 38 s at tt. In 20 um fingers the headers are 100 devices and `prbs` takes 5 min 46 s with the default solver (same margins within 0.02 mV).
+**Threshold drawn as the core.** With schematic replicas of multi-finger devices, `ref` sat 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs, because the kit shifts a device's corner threshold by its finger width while the drawn core is one device a finger. Both replicas are now drawn with the core's and buffer's finger widths, and every channel bench runs them extracted. The first headers, in 5 um fingers, put 400 devices into the extracted replicas, half their count, and `prbs` took 8 min 38 s at tt. In 20 um fingers the headers are 100 devices and `prbs` takes 5 min 46 s with the default solver (same margins within 0.02 mV). With KLU as the solver (`.options klu` in the deck) it takes 4 min 11 s on one core at tt (251 s of CPU, the machine about half busy) with the same margins within 0.01 mV, and 4 min 36 s inside a whole `signoff run` beside other simulations. `decision` stays on the default solver, because with KLU one of its operating points at `slow_lowrc` converged only through ngspice's transient fallback.
 
 ## Mismatch
 
