@@ -235,7 +235,7 @@ benches named in the design notes.
      - serious
      - Either latch output, once high, shorts the preamp outputs until the latch resets, so each decision starts from zero.
      - Own bench ``cmp_delay`` prints ``memory_mv``, the smallest overdrive decided right after seven bits of the other sign, at slow and ``slow_lowrc``.
-     - Improved, aim missed. ``memory_mv`` 3 mV at slow and 2 mV at ``slow_lowrc`` with the comparator drawn (1.5 mV on the schematic), about 9 mV before. Listed as pending. The drawn comparator's delay at slow, 617 ps from 5 mV against 500 ps, is pending too.
+     - Improved, aim missed. ``memory_mv`` 3 mV at slow and 2 mV at ``slow_lowrc`` with the comparator drawn (1.5 mV on the schematic), about 9 mV before, and 5 to 6 mV at the fast crossings (``make crossings``). Listed as pending. The drawn comparator's delay at slow, 617 ps from 5 mV against 500 ps, is pending too.
    * - X5
      - At 8 mA (tt) the regulator's fast loop had 6 dB of gain margin at the super-source follower's resonance near 79 MHz, and ``vg``, ``x`` and ``y`` carried no wire estimate.
      - serious
