@@ -87,7 +87,7 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **The preamp still remembered the last bit.** A mismatch sample at slow decided a zero as one although it crossed the threshold 0.5 ns before the edge, because after a run of ones the preamp's outputs had not recovered (about 9 mV of overdrive was needed after seven bits of the other sign). Two NMOS now short `ap` to `an` while either latch output is high, from the decision until the latch resets after `clk` falls, so every reset phase starts the preamp from zero without an extra clock phase. `cmp_delay` prints the smallest overdrive decided right after seven bits of the other sign (`memory_mv`). On the schematic it is 1.5 mV at slow.
 
-**Drawn, the comparator was slower.** Extracted, the first drawing took 715 ps at slow from 5 mV into the self-test's flip-flop (`signoff run signoff/comparator.toml`), against 391 ps on the schematic, and its memory was 4 mV at slow. The lines of `ap` and `an` ran side by side (27 fF between them, a Miller load on the preamp's differential output, which reached 17.5 mV 0.4 ns after the edge against 39 mV on the schematic), `dout` and `doutb` shared 10 fF and `clkb` carried 22 fF. The pairs' lines are now apart (8.7, 3.5 and 3.9 fF between `ap` and `an`, `dout` and `doutb`, `outp` and `outn`), the latch input pair is 42 um, and the clock inverter's NMOS, the reset devices, the equaliser, the set and reset inverters and the output latch are twice their first widths. The delay is 617 ps at slow and 252 ps at tt, still over the 500 ps that leaves the flip-flop its setup time at ss, and stays pending. `cmp_delay` (drawn) gives a memory of 3 mV at slow and 2 mV at `slow_lowrc`, and 628 and 650 ps from +-10 mV. At the fast crossings the memory is 5 to 6 mV (`make crossings`), where the preamp's faster devices leave more of the latch's kick on `ap` and `an` at the next edge. Every PRBS and decision row still makes no error at slow, because the eye there is 20 mV or more, where the comparator decides faster.
+**Drawn, the comparator was slower.** Extracted, the first drawing took 715 ps at slow from 5 mV into the self-test's flip-flop (`signoff run signoff/comparator.toml`), against 391 ps on the schematic, and its memory was 4 mV at slow. The lines of `ap` and `an` ran side by side (27 fF between them, a Miller load on the preamp's differential output, which reached 17.5 mV 0.4 ns after the edge against 39 mV on the schematic), `dout` and `doutb` shared 10 fF and `clkb` carried 22 fF. The pairs' lines are now apart (8.7, 3.5 and 3.9 fF between `ap` and `an`, `dout` and `doutb`, `outp` and `outn`), the latch input pair is 42 um, and the clock inverter's NMOS, the reset devices, the equaliser, the set and reset inverters and the output latch are twice their first widths. The delay is 617 ps at slow and 252 ps at tt, still over the 500 ps that leaves the flip-flop its setup time at ss, and stays pending. `cmp_delay` (drawn) gives a memory of 3 mV at slow and 2 mV at `slow_lowrc`, and 628 and 650 ps from +-10 mV. At the fast crossings the memory is 5 to 6 mV (`make crossings`); its cause there was not analysed. Every PRBS and decision row still makes no error at slow, because the eye there is 20 mV or more, where the comparator decides faster.
 
 ## Injector
 
