@@ -9,7 +9,7 @@ xcf fb in sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  ; 160 fF
 
 * Every NMOS is nfet_01v8_lvt at L = 0.25 um, where the threshold is low enough
 * for the inverters to sit just above it at ss and 0 C on the 1.40 V rail. Fingers are 1.25 um (NMOS) and
-* 2.5 um (PMOS), so tia_replica can use exactly a quarter of them.
+* 2.5 um (PMOS), so tia_replica can take exactly three quarters of them.
 
 * stage 1
 xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=32 ad=11.6 as=11.6 pd=58.6 ps=58.6  ; gate about 120 fF

@@ -1,6 +1,6 @@
 # kregfront
 
-kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130. A photodiode current enters a three-stage inverter TIA, and an inverter buffer drives the 100 fF input of the post-amplifier. Both run from a 1.40 V rail `vreg` that the channel makes itself with a flipped-voltage-follower LDO, so the ripple of the shared 1.8 V rail never moves the inverters' operating point. The LDO's fast loop drives the pass gate through a super-source follower and is compensated by Rz-CF with a left-half-plane zero. For production test, a 4-bit current injector stands in for light, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer, fed a half-weight copy of the test current. The SystemVerilog block `selftest` sends PRBS-7 through the injector and counts the comparator's errors.
+kregfront is the optical receiver channel of a short-range LiDAR chip in SKY130. A photodiode current enters a three-stage inverter TIA, and an inverter buffer drives the 100 fF input of the post-amplifier. Both run from a 1.40 V rail `vreg` that the channel makes itself with a flipped-voltage-follower LDO, so the ripple of the shared 1.8 V rail never moves the inverters' operating point. The LDO's fast loop drives the pass gate through a super-source follower and is compensated by Rz-CF with a left-half-plane zero. For production test, a 4-bit current injector stands in for light, and a StrongARM comparator decides each bit against a replica of the TIA and buffer at three quarters of their fingers, fed a half-weight copy of the test current. The SystemVerilog block `selftest` sends PRBS-7 through the injector and counts the comparator's errors.
 
 ```
  vdd 1.62 to 1.98 V ─┬───────────────────────────────────────────────────┐

@@ -1,6 +1,6 @@
 # kregfront datasheet
 
-kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a quarter-scale replica of the TIA and buffer. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light. The replicas, the comparator and the injector's reference are powered only in test mode, so in use they draw nothing.
+kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a replica of the TIA and buffer drawn at three quarters of their fingers. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light. The replicas, the comparator and the injector's reference are powered only in test mode, so in use they draw nothing.
 
 <!-- datasheet: source -->
 
