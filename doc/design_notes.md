@@ -99,6 +99,8 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Layout.** `layout/injector.tcl` draws the block at 241.8 by 66.7 um. The unit sinks (4/2 um in two 2 um fingers, each with a 4/0.5 um cascode beside it) sit in one main row in the mirrored order `3 2 3 1 3 2 3 r 0 3 2 3 1 3 2 3`, so every bit and the reference share one centroid, with two dump sinks and a dummy at each end. The half-weight copy has its own row below in the same order at half size. The steering pairs sit beside the rows with their `in` sides grouped, which keeps `in` short between the OTA input and its switches. Every net runs on an m3 track along its row, and `in` and `rin` take the tracks nearest the devices. The first extraction gave a code-12 step of 37.4 uA at `in` against 39.8 uA on the schematic, because bit lines ran beside the follower's gate and kicked it at every edge. The logic tracks now lie beyond the analog ones with a free track between, and the extracted error of code 12 is -0.7% (`signoff run signoff/injector.toml`). The extraction also gave the wire estimates of `in` and `rin` in the channel top (23 and 4 fF).
 
+**Copy row off the main row's centre line.** The half-weight copy's row shares the main row's horizontal centre, but its devices sit 14.08 um above the main row's (row centre lines at 5.17 and 19.25 um in `layout/injector.tcl`), so a threshold gradient across the block shifts the copy's sinks against the reference sink in the main row. A copy sink (2/2 um at 2.5 uA) runs at a gm/Id of 11.9 to 13.2 per volt from ff at 70 C to ss at 0 C (a DC sweep of the kit's nfet_01v8 alone), so at code 12 the copy's 30 uA moves by at most 0.40 uA for each millivolt of threshold difference, or 0.87 mV of `ref` through the replica's transimpedance (2.2 kOhm at most). A gradient of g uV/um across the 14.08 um thus moves `ref` by at most 12 uV for each uV/um of g. Using the copy's whole 2 mV share of the decision budget would take a gradient of about 160 uV/um (160 mV/mm) across the block, so we leave the row where it is rather than split it around the main row.
+
 **Note on running the decks by hand.** `signoff` runs ngspice in its HSPICE compatibility mode. A deck run directly gave 597 ps where `signoff` gave 620 ps, until `set ngbehavior=hsa` went into `.spiceinit`.
 
 ## Test mode
