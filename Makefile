@@ -23,7 +23,7 @@ LAYOUTS := build/layout/tia_core.gds build/layout/tia_buffer.gds build/layout/ti
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/replica_draw.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@ from $<" >&2; exit 1; }
