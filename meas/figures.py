@@ -416,3 +416,53 @@ def wrong_way_excursion(time, bit, out, vdd, direction, window=2e-9, lead=100e-1
         excursion = direction * (out[inside] - level)
         worst_excursion = max(worst_excursion, float(np.max(excursion)))
     return worst_excursion
+
+
+# disturbance within a clock period
+
+def _mean_over(time, signal, start, stop):
+    """Time-weighted mean of a signal between two times, so that the dense steps around
+    the clock edges count no more than the sparse ones between them."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def period_disturbance(time, signal, clock, min_periods=10):
+    """Worst peak-to-peak of a signal within one clock period with the drift of its idle
+    level taken out (V), the drift over the window (V) and the number of periods.
+
+    Periods run from one rising clock edge to the next, and samples outside the whole
+    periods are left out. The drift is a straight line fitted to the time-weighted means of
+    the periods at their centres. A disturbance that repeats every period moves every mean
+    alike, so the line leaves it whole.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not len(time) == len(signal) == len(clock) or len(time) < 3:
+        raise MeasureError("time, signal and clock differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if high - low <= 0.5 * max(abs(high), abs(low), 1e-3):
+        raise MeasureError(f"the clock does not toggle (levels {low:g} to {high:g} V)")
+    edges = rising_edges(time, clock, (low + high) / 2)
+    periods = max(len(edges) - 1, 0)
+    if periods < min_periods:
+        raise MeasureError(f"{periods} whole clock periods in the window, fewer than {min_periods}")
+
+    bounds = list(zip(edges[:-1], edges[1:]))
+    centres = (edges[:-1] + edges[1:]) / 2
+    means = [_mean_over(time, signal, start, stop) for start, stop in bounds]
+    slope, offset = np.polyfit(centres - centres[0], means, 1)
+    residual = signal - (offset + slope * (time - centres[0]))
+
+    worst_pp = 0.0
+    for start, stop in bounds:
+        inside = (time > start) & (time < stop)
+        values = np.concatenate((np.interp([start, stop], time, residual), residual[inside]))
+        worst_pp = max(worst_pp, float(np.ptp(values)))
+    return worst_pp, float(slope * (edges[-1] - edges[0])), periods

@@ -439,3 +439,74 @@ def test_settle_after_refuses_a_start_outside_the_run():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         figures.settle_after(time, np.ones_like(time), 2e-6, 1e-3)
+
+
+# disturbance within a clock period
+
+PERIOD = 4e-9
+
+
+def kicked_run(kicks, drift_per_period=200e-6, start=0.0):
+    """Clock at 250 MHz and an idle level at 0.6 V with a straight drift, kicked up by a
+    square pulse of kicks[k] from 0.2 to 1.2 ns after the k-th rising edge. The time grid
+    is coarse between edges and fine around them, as a simulator steps."""
+    count = len(kicks)
+    coarse = np.arange(start, start + (count + 1) * PERIOD, 20e-12)
+    fine = [np.arange(edge - 0.1e-9, edge + 1.4e-9, 1e-12) for edge in start + 1e-9 + PERIOD * np.arange(count + 1)]
+    time = np.unique(np.round(np.concatenate([coarse] + fine), 15))
+    phase = np.mod(time - start - 1e-9, PERIOD)
+    clock = np.interp(phase, [0, 50e-12, 2e-9, 2.05e-9, PERIOD], [0, 1.8, 1.8, 0, 0])
+    index = np.clip(((time - start - 1e-9) // PERIOD).astype(int), 0, count - 1)
+    kick = np.where((time >= start + 1e-9) & (phase >= 0.2e-9) & (phase < 1.2e-9), np.asarray(kicks)[index], 0.0)
+    out = 0.6 + drift_per_period * (time - start) / PERIOD + kick
+    return time, out, clock
+
+
+def test_disturbance_of_a_square_kick_with_drift():
+    time, out, clock = kicked_run([100e-6] * 30)
+    disturbance, drift, periods = figures.period_disturbance(time, out, clock)
+    assert disturbance == pytest.approx(100e-6, rel=0.03)
+    assert drift == pytest.approx(200e-6 * 30, rel=0.01)
+    assert periods == 30
+
+
+def test_disturbance_scales_with_the_kick_and_is_gone_without_it():
+    time, out, clock = kicked_run([200e-6] * 30)
+    assert figures.period_disturbance(time, out, clock)[0] == pytest.approx(200e-6, rel=0.03)
+    time, out, clock = kicked_run([0.0] * 30)
+    assert figures.period_disturbance(time, out, clock)[0] < 3e-6
+
+
+def test_disturbance_without_drift_removal_would_read_high():
+    # the drift alone moves out by twice the kick in one period, which the figure must not count
+    time, out, clock = kicked_run([100e-6] * 30, drift_per_period=-200e-6, start=0.3e-6)
+    disturbance, drift, _ = figures.period_disturbance(time, out, clock)
+    assert disturbance == pytest.approx(100e-6, rel=0.03)
+    assert drift < 0
+
+
+@pytest.mark.parametrize("order", [(300e-6, 150e-6), (150e-6, 300e-6)])
+def test_disturbance_takes_the_worst_period_in_both_orders(order):
+    kicks = [100e-6] * 30
+    kicks[5], kicks[20] = order
+    time, out, clock = kicked_run(kicks)
+    assert figures.period_disturbance(time, out, clock)[0] == pytest.approx(300e-6, rel=0.03)
+
+
+def test_disturbance_needs_enough_periods():
+    time, out, clock = kicked_run([100e-6] * 8)
+    with pytest.raises(MeasureError):
+        figures.period_disturbance(time, out, clock)
+    assert figures.period_disturbance(time, out, clock, min_periods=5)[2] == 8
+
+
+def test_disturbance_needs_a_toggling_clock():
+    time, out, clock = kicked_run([100e-6] * 30)
+    with pytest.raises(MeasureError):
+        figures.period_disturbance(time, out, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        figures.period_disturbance(time, out, np.full_like(time, 1.8))
+    with pytest.raises(MeasureError):
+        figures.period_disturbance(time, out[:-1], clock)
+    with pytest.raises(MeasureError):
+        figures.period_disturbance(time[::-1], out, clock)
