@@ -121,6 +121,39 @@ def test_entry():
             "ref_settle_us": ref_settle * 1e6, "settle_us": max(vreg_settle, ref_settle) * 1e6}
 
 
+def test_exit():
+    data = _load("test_exit.txt")
+    time, test, vreg, out = figures._need(data, "time", "test", "vreg", "v(out)")
+    middle = float(np.max(test)) / 2
+    falls = figures.falling_edges(time, test, middle)
+    if len(falls) != 1 or len(figures.rising_edges(time, test, middle)):
+        raise figures.MeasureError(f"expected test to fall once and never rise, found {len(falls)} falls")
+    vreg_settle, vreg_step = figures.settle_after(time, vreg, falls[0], 2e-3)
+    out_settle, out_step = figures.settle_after(time, out, falls[0], 1e-3)
+    return {"vreg_step_mv": vreg_step * 1e3, "vreg_settle_us": vreg_settle * 1e6,
+            "out_step_mv": out_step * 1e3, "out_settle_us": out_settle * 1e6,
+            "settle_us": max(vreg_settle, out_settle) * 1e6}
+
+
+def in_use():
+    data = _load("in_use.txt")
+    time, clock, out, mark, held = figures._need(data, "time", "v(clk_cmp)", "v(out)", "v(mark)", "v(held)")
+
+    if np.all(held == 0):
+        disturbance, drift, periods = figures.period_disturbance(time, out, clock)
+        return {"disturbance_uvpp": disturbance * 1e6, "drift_uv": drift * 1e6, "periods": periods}
+
+    # The floor run holds the comparator clock and cuts its window at the marks instead,
+    # and prints under another name, so that no row can take it for the disturbance.
+    if np.all(held == 1):
+        if np.ptp(clock) > 0.1 * np.ptp(mark):
+            raise figures.MeasureError("the comparator clock runs in a run that should hold it")
+        floor, drift, periods = figures.period_disturbance(time, out, mark)
+        return {"floor_uvpp": floor * 1e6, "drift_uv": drift * 1e6, "periods": periods}
+
+    raise figures.MeasureError(f"held is neither 0 nor 1 throughout (from {np.min(held):g} to {np.max(held):g})")
+
+
 def injector():
     photodiode = figures._need(_load("injector_pd.txt"), "v(out)")[0]
     injected = figures._need(_load("injector_code.txt"), "v(out)")[0]
@@ -203,7 +236,7 @@ def power():
 
 BENCHES = {name: globals()[name] for name in (
     "ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start", "ldo_step", "injector", "prbs", "decision", "glitch",
-    "power", "test_entry")}
+    "power", "test_entry", "test_exit", "in_use")}
 
 
 def main(argv):

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from tests.test_figures import RESPONSES, step_run
+from tests.test_figures import RESPONSES, kicked_run, step_run
 
 ROOT = __file__.rsplit("/tests/", 1)[0]
 
@@ -22,7 +22,8 @@ def test_unknown_bench_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["ac", "noise", "psr", "tia_loop", "ldo_loop", "ldo_start",
-                                   "injector", "prbs", "decision", "glitch", "ldo_step", "power", "test_entry"])
+                                   "injector", "prbs", "decision", "glitch", "ldo_step", "power", "test_entry",
+                                   "test_exit", "in_use"])
 def test_missing_curves_fail(bench, tmp_path):
     result = run(bench, tmp_path)
     assert result.returncode == 1
@@ -218,3 +219,82 @@ def test_ldo_loop_without_a_phase_crossover_keeps_its_phase_margins(tmp_path):
     assert "pm_heavy_deg" in values and "gm_light_db" in values
     assert "gm_heavy_db" not in values and "gm_db" not in values
     assert "gm_heavy_db not measured" in result.stderr
+
+
+def write_columns(path, columns):
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values()))
+    path.write_text(" ".join(columns) + "\n" + rows + "\n")
+
+
+def exit_run(folder, test_from=1.8, test_to=0.0):
+    # vreg rises 40 mV with tau = 200 ns and out 15 mV with tau = 300 ns, from test at 0.2 us
+    time = np.linspace(0, 5e-6, 10001)
+    after = np.maximum(time - 0.2e-6, 0)
+    step = time >= 0.2e-6
+    test = np.where(step, test_to, test_from)
+    vreg = 1.393 + np.where(step, 0.04 * np.exp(-after / 200e-9), 0.0)
+    out = 0.673 + np.where(step, 0.015 * np.exp(-after / 300e-9), 0.0)
+    write_columns(folder / "test_exit.txt", {"time": time, "test": test, "vreg": vreg, "v(out)": out})
+
+
+def test_exit_settling_takes_the_slower_of_vreg_and_out(tmp_path):
+    exit_run(tmp_path)
+    values = values_of(run("test_exit", tmp_path))
+    assert values["vreg_step_mv"] == pytest.approx(40, rel=0.01)
+    assert values["out_step_mv"] == pytest.approx(15, rel=0.01)
+    assert values["vreg_settle_us"] == pytest.approx(0.2 * np.log(20), rel=0.02)
+    assert values["out_settle_us"] == pytest.approx(0.3 * np.log(15), rel=0.02)
+    assert values["settle_us"] == values["out_settle_us"]
+
+
+def test_exit_refuses_a_rising_test(tmp_path):
+    exit_run(tmp_path, test_from=0.0, test_to=1.8)
+    result = run("test_exit", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_exit_refuses_a_missing_column(tmp_path):
+    exit_run(tmp_path)
+    text = (tmp_path / "test_exit.txt").read_text().replace("v(out)", "v(ref)")
+    (tmp_path / "test_exit.txt").write_text(text)
+    assert run("test_exit", tmp_path).returncode == 1
+
+
+def in_use_run(folder, kicks, held=0, clock_runs=True):
+    time, out, clock = kicked_run(kicks)
+    write_columns(folder / "in_use.txt", {
+        "time": time, "v(clk_cmp)": clock if clock_runs else np.zeros_like(time), "v(out)": out,
+        "v(mark)": clock, "v(held)": np.full_like(time, held)})
+
+
+def test_in_use_prints_the_kick_in_microvolts(tmp_path):
+    in_use_run(tmp_path, [2e-3] * 30)
+    values = values_of(run("in_use", tmp_path))
+    assert values["disturbance_uvpp"] == pytest.approx(2000, rel=0.03)
+    assert values["periods"] == 30
+    assert "floor_uvpp" not in values
+
+
+def test_in_use_held_clock_prints_the_floor_under_its_own_name(tmp_path):
+    in_use_run(tmp_path, [5e-6] * 30, held=1, clock_runs=False)
+    values = values_of(run("in_use", tmp_path))
+    assert values["floor_uvpp"] == pytest.approx(5, rel=0.03)
+    assert "disturbance_uvpp" not in values
+
+
+@pytest.mark.parametrize("held, clock_runs", [(0, False), (1, True), (0.5, True)])
+def test_in_use_refuses_a_clock_that_disagrees_with_the_run(tmp_path, held, clock_runs):
+    in_use_run(tmp_path, [2e-3] * 30, held=held, clock_runs=clock_runs)
+    result = run("in_use", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_in_use_refuses_a_short_window_or_a_missing_column(tmp_path):
+    in_use_run(tmp_path, [2e-3] * 5)
+    assert run("in_use", tmp_path).returncode == 1
+    in_use_run(tmp_path, [2e-3] * 30)
+    text = (tmp_path / "in_use.txt").read_text().replace("v(out)", "v(ref)")
+    (tmp_path / "in_use.txt").write_text(text)
+    assert run("in_use", tmp_path).returncode == 1
