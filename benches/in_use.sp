@@ -23,7 +23,8 @@ vheld held 0 {hold}
 .control
 set num_threads=1
 save v(out) v(clk_cmp) v(mark) v(held)
-* The kick settles within 0.3% in 12 periods, so the figure is taken from 60 to 120 ns.
+* The kick at tt settles within 0.3% in 12 periods, so the figure is taken from 60 to
+* 120 ns. At slow it still grows by 0.1% a period there.
 tran 10p 120n 60n 20p
 set wr_singlescale
 set wr_vecnames
