@@ -30,10 +30,23 @@ xlan an an vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4
 xlxp ap an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 xlxn an ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 
-* clock inversion
-* Twice the NMOS of the first cut, since the drawn clkb carries about 22 fF of wiring.
-xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* clock gated by test
+* With test low clkb stays high, so in use the tail switch stays off, outp and outn stay in
+* reset and no clock edge reaches the latch or the preamp. One NAND half is drawn beside each
+* latch half, each with its own stack. The static test device sits at the vss end, so in test
+* mode the middle node waits at vss and clkb falls through the clk device alone.
+* The clk devices are lvt, so clkb starts to fall early in the clock's edge. With the test
+* devices at twice their width, lvt too, the drawn clkb falls at slow in 75 ps from the
+* clock's midpoint, 20 ps sooner than from a plain 16 um inverter.
+xclknl clkb clk clkfootl vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xtestnl clkfootl test vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xclknr clkb clk clkfootr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xtestnr clkfootr test vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* pull-up, the drawn clkb rises in 0.18 ns at slow, early in the 2 ns reset phase
 xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* In use this holds clkb at vdd against the clk devices' gate coupling, at 19.2 um to about
+* 70 mV peak to peak at every corner, drawn.
+xtestp clkb test vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=16 ad=2.784 as=3.132 pd=23.84 ps=26.82
 
 * latch tail switch
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22

@@ -19,6 +19,7 @@ set p_mirror [kind pfet_01v8 2 1]
 set p_tail [kind pfet_01v8 4 1]
 set p_input [kind pfet_01v8_lvt 5 0.5]
 set p_clock [kind pfet_01v8 2 0.15]
+set p_gate [kind pfet_01v8 1.2 0.15]
 set p_switch [kind pfet_01v8_lvt 3 0.35]
 set p_latch [kind pfet_01v8_lvt 4.2 0.35]
 set p_cross [kind pfet_01v8_lvt 2 0.35]
@@ -30,7 +31,7 @@ set n_reset [kind nfet_01v8 1 0.15]
 set n_equal [kind nfet_01v8 2.2 0.15]
 set n_load [kind nfet_01v8_lvt 2 1]
 set n_cross [kind nfet_01v8_lvt 0.6 1]
-set n_clock [kind nfet_01v8 4 0.15]
+set n_clock [kind nfet_01v8_lvt 2 0.15]
 set n_latch [kind nfet_01v8_lvt 2 0.15]
 set n_set [kind nfet_01v8_lvt 2 0.15]
 set n_keep [kind nfet_01v8 0.42 0.5]
@@ -402,7 +403,9 @@ proc pmos_rows {devices} {
 # Latch: four columns, each with its m3 lines at 0.7 um over its own devices. The two cores
 # (tail switch, input device, cross-coupled pair, reset and equaliser) sit side by side in
 # the middle, so that outp, outn, tail and clkb cross only between them. The set inverter,
-# the SR latch half and the clock inverter of each side stand in a column outside its core.
+# the SR latch half and the PMOS of the clock gate of each side stand in a column outside its
+# core. The gate's NMOS stack sits on top of each core beside the tail switch that it pulls
+# down, with a stack and a middle node of its own on each side.
 # In each column the rows of a net are adjacent where the circuit allows, and each line of a
 # differential pair has a supply or a quiet line between it and its partner.
 set core_l {
@@ -413,6 +416,9 @@ set core_l {
     {comparator_cross_pl p_cross 4 outp outn xp}
     {comparator_input_l p_latch 10 an xp tail}
     {comparator_switch_l p_switch 8 clkb tail vdd}
+    {gap 1.2}
+    {comparator_clock_nl n_clock 6 clk clkb clkfoot}
+    {comparator_gate_nl n_clock 12 test clkfoot vss}
 }
 set logic_l {
     {comparator_keep_nl n_keep 2 doutb dout vss}
@@ -422,12 +428,11 @@ set logic_l {
     {comparator_set_p p_set 2 outp setb vdd}
     {comparator_q_p p_out 2 setb dout vdd}
     {comparator_keep_pl p_keep 2 doutb dout vdd}
+    {comparator_gate_pl p_gate 8 test clkb vdd}
     {comparator_clock_pl p_clock 4 clk clkb vdd}
-    {gap 1.2}
-    {comparator_clock_nl n_clock 2 clk clkb vss}
 }
-set core_l_order {clkb vdd outp xp tail outn ap vss an}
-set logic_l_order {dout vss doutb clk setb vdd outp clkb outn}
+set core_l_order {clk clkfoot clkb vdd outp xp tail outn ap vss an test}
+set logic_l_order {dout vss doutb clk setb test vdd outp clkb outn}
 
 set core_width [expr {max(2 * [stack_half $core_l], ([llength $core_l_order] - 1) * 0.7 + 0.4)}]
 set logic_width [expr {max(2 * [stack_half $logic_l], ([llength $logic_l_order] - 1) * 0.7 + 0.4)}]
@@ -550,13 +555,23 @@ jumper outn {logic_l core_l core_r logic_r} [expr {$low + 0.1}]
 jumper outp {logic_l core_l core_r logic_r} [expr {$low + 1.65}]
 jumper an {preamp_p preamp_n core_l core_r} [expr {$low - 3.9}]
 jumper ap {preamp_p preamp_n core_l core_r} [expr {$low - 5.9}]
-jumper test {preamp_p preamp_n}
+# test above every column, from the preamp's bias switches to the clock gate
+lassign [common test {core_l}] - high
+jumper test {preamp_p preamp_n logic_l core_l core_r logic_r} [expr {$high + 1.0}]
 jumper clkb {logic_l core_l core_r logic_r}
-jumper clk {logic_l logic_r}
+jumper clk {logic_l core_l core_r logic_r}
 jumper tail {core_l core_r}
 set high [lindex [common dout {logic_l logic_r}] 1]
 jumper doutb {logic_l logic_r} [expr {$high - 2.5}]
 jumper dout {logic_l logic_r} [expr {$high - 4.5}]
+
+# The vss line between dout and doutb ends at the last NMOS row of its column. Run it up to
+# the top of both, so that it still shields them from each other where they pass the PMOS rows.
+foreach name {logic_l logic_r} {
+    foreach net {dout doutb} {
+        touch $name vss [lindex [dict get $spans $name $net] 1]
+    }
+}
 
 # m3 lines over their connections
 dict for {name line} $lines {
