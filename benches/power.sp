@@ -8,6 +8,11 @@ xbench vdd vlogic in out ref clk_cmp dout clk_cmp_drive zero zero zero zero zero
 vclk_cmp clk_cmp_drive 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 vzero zero 0 0
 
+* With the comparator's clock gated the channel is quiet, and at ss the trapezoidal rule
+* rings to a halt at 132 ns (timestep too small). Gear integration runs through, and at
+* tt and fast it gives the trapezoidal run's power within 0.02%.
+.options method=gear
+
 .control
 save v(vdd) i(vdd)
 tran 20p 200n
