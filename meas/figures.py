@@ -204,6 +204,17 @@ def settle_after(time, signal, start, band, tail=0.05):
     return settled - start, float(np.max(deviation))
 
 
+def _curves(names, time, *signals):
+    """Arrays of a run's time and its signals, checked to share one increasing time axis."""
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if len(time) < 3 or any(len(signal) != len(time) for signal in signals):
+        raise MeasureError(f"{names} differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return (time, *signals)
+
+
 # load steps
 
 LoadStep = namedtuple("LoadStep", "rising start duration deviation settle")
@@ -236,13 +247,7 @@ def load_steps(time, vreg, program, tolerance=2e-3, hold=1e-6):
     Returns a LoadStep per edge in time order: its start and duration in s, the deviation
     in V and the settling time in s, counted from the start of the edge.
     """
-    time = np.asarray(time, dtype=float)
-    vreg = np.asarray(vreg, dtype=float)
-    program = np.asarray(program, dtype=float)
-    if not len(time) == len(vreg) == len(program) or len(time) < 3:
-        raise MeasureError("time, vreg and load differ in length or are too short")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, vreg, program = _curves("time, vreg and load", time, vreg, program)
 
     grid = np.linspace(time[0], time[-1], 20001)
     uniform = np.interp(grid, time, program)
@@ -438,13 +443,7 @@ def period_disturbance(time, signal, clock, min_periods=10):
     the periods at their centres. A disturbance that repeats every period moves every mean
     alike, so the line leaves it whole.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    if not len(time) == len(signal) == len(clock) or len(time) < 3:
-        raise MeasureError("time, signal and clock differ in length or are too short")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, signal, clock = _curves("time, signal and clock", time, signal, clock)
 
     low, high = float(np.min(clock)), float(np.max(clock))
     if high - low <= 0.5 * max(abs(high), abs(low), 1e-3):
