@@ -7,7 +7,7 @@ and the plan was changed for each. A later pass added case S1 on the start-up ro
 read and run at the crossings of the specification's ranges, which gave cases V1 to V11. The regulator's
 revision for V1 changed its architecture, so the revised plan was reviewed again before it was
 designed, which gave cases W1 to W5. The signed-off channel's netlists, benches and waveforms were then read,
-and the channel was run at points beyond its corners, which gave cases X1 to X10, Y1 and Y5. The last column
+and the channel was run at points beyond its corners, which gave cases X1 to X10, Y1 and Y5. The drawn threshold path was then read, run in a fresh clone as CI runs it and run beyond its rows, which gave cases Z1 to Z8. Of these, Z1, Z3, Z5 and Z7 are closed in this revision, and the others wait for the self-test's timing and the trimmed threshold. The last column
 says where each case stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
 (tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the six drawn blocks extracted and the regulator as a schematic, or from the own
 benches named in the design notes.
@@ -63,7 +63,7 @@ benches named in the design notes.
      - serious
      - PMOS-input StrongARM (pfet_01v8_lvt pair) on ``vdd``, decision and SR latch within 0.5 ns at slow.
      - Own bench ``cmp_delay`` at ss, 1.62 V, 0 C, common mode 0.50 to 0.75 V, +-10 mV; row ``prbs`` at slow.
-     - Met on the schematic (480 ps at slow), missed drawn. The drawn comparator gives 628 ps at slow and 650 ps at ``slow_lowrc`` in ``cmp_delay``, and 617 ps from 5 mV into the self-test's flip-flop (``signoff/comparator.toml``), listed as pending. ``prbs`` counts 0 errors at every corner.
+     - Met on the schematic (480 ps at slow), missed drawn. The drawn comparator, with its clock gate, gives 549 ps at slow and 570 ps at ``slow_lowrc`` from +-10 mV in ``cmp_delay``, and 592 ps from 5 mV into the self-test's flip-flop (``signoff/comparator.toml``), listed as pending. ``prbs`` counts 0 errors at every corner.
    * - R6
      - A 4 um^2 NMOS pair and a quarter-scale first inverter use up a 7 mV sigma budget against a 30 mV
        half-swing before the buffers and the current copy are counted.
@@ -145,7 +145,7 @@ benches named in the design notes.
      - moderate
      - The fast loop's margin is printed at 8 mA too.
      - ``ldo_loop``, five corners.
-     - Met. 56.2 degrees or more at 8 mA, and 107.5 degrees or more on the channel's own load in test mode, 8.11 mA at fast (``ldo_loop``, schematic regulator).
+     - Met. 56.2 degrees or more at 8 mA, and 108.3 degrees or more on the channel's own load in test mode, 7.84 mA at fast (``ldo_loop``, schematic regulator).
    * - V6
      - The replica sat 10 to 18 mV toward the idle level, so at slow the worst one kept 75 mV and the worst zero 38 mV.
      - moderate
@@ -163,7 +163,7 @@ benches named in the design notes.
      - moderate
      - lvt latch PMOS, stronger tail and reset, a faster output latch.
      - ``cmp_delay``; slack to the capture edge at ss, 70 C, 1.62 V.
-     - Met on the schematic (480 ps at slow, 484 ps at ``slow_lowrc``). Drawn, 617 ps at slow from 5 mV, pending (R5).
+     - Met on the schematic (480 ps at slow, 484 ps at ``slow_lowrc``). Drawn, 592 ps at slow from 5 mV, pending (R5).
    * - V9
      - Start-up at ff, 1.98 V, 70 C with high R and C settled in 9.0 us against 10 us.
      - moderate
@@ -217,7 +217,7 @@ benches named in the design notes.
      - serious
      - The causes are fixed under X2 to X4 and Y1. ``decision`` sends the worst runs of PRBS-7 (seven ones, a lone zero, one, six zeros, a lone one), and the own row ``decision_mismatch_slow`` holds it at slow and ``slow_lowrc``.
      - Rows ``decision_mismatch_slow`` (20 samples at slow and ``slow_lowrc``), ``decision_mismatch`` (20 at tt), ``decision_nominal`` (every corner).
-     - Met. ``decision_mismatch_slow``: 0 wrong decisions over 40 samples, worst margin 19.6 mV at ``slow_lowrc``; ``decision_mismatch`` 0 over 20 at tt (worst 36.2 mV); ``decision_nominal`` 0 at every corner. The threshold sigma by operating points is 6.7 to 7.4 mV (``make mismatch``), over the 5.6 mV budget (Y1).
+     - Met. ``decision_mismatch_slow``: 0 wrong decisions over 40 samples, worst margin 22.4 mV at ``slow_lowrc``; ``decision_mismatch`` 0 over 20 at tt (worst 33.8 mV); ``decision_nominal`` 0 at every corner. The threshold sigma by operating points is 6.7 to 7.4 mV (``make mismatch``), over the 5.6 mV budget (Y1).
    * - X2
      - The 0.8 pF band limit on ``out`` took the bandwidth at slow from 469 to 281 MHz and the self-test's worst zero at slow from 50 to 27 mV, for a stretch figure.
      - serious
@@ -235,7 +235,7 @@ benches named in the design notes.
      - serious
      - Either latch output, once high, shorts the preamp outputs until the latch resets, so each decision starts from zero.
      - Own bench ``cmp_delay`` prints ``memory_mv``, the smallest overdrive decided right after seven bits of the other sign, at slow and ``slow_lowrc``.
-     - Improved, aim missed. ``memory_mv`` 3 mV at slow and 2 mV at ``slow_lowrc`` with the comparator drawn (1.5 mV on the schematic), about 9 mV before, and 5 to 6 mV at the fast crossings (``make crossings``). Listed as pending. The drawn comparator's delay at slow, 617 ps from 5 mV against 500 ps, is pending too.
+     - Improved, aim missed. ``memory_mv`` 2 mV at slow and 1 mV at ``slow_lowrc`` with the comparator drawn and its clock gated, about 9 mV before the equaliser, and 5 and 6 mV at ``fast_highrc`` and at ``fast_highrc`` with 1.62 V (``cmp_delay``). Listed as pending. The drawn comparator's delay at slow, 592 ps from 5 mV against 500 ps, is pending too.
    * - X5
      - At 8 mA (tt) the regulator's fast loop had 6 dB of gain margin at the super-source follower's resonance near 79 MHz, and ``vg``, ``x`` and ``y`` carried no wire estimate.
      - serious
@@ -247,7 +247,7 @@ benches named in the design notes.
      - moderate
      - reltol 1e-3 with a 100 ps step (the margins move by under 0.02 mV against 1e-4 and 20 ps), the KLU solver, and the replicas' rail headers in 20 um fingers, which took a third of the extracted devices out.
      - ``prbs`` at tt on one core, timed.
-     - Met. 4 min 11 s (251 s of CPU) at tt on one core with the machine half loaded, and 4 min 36 s wall during a whole ``signoff run`` with nine other simulations on eight cores; margins within 0.01 mV of the default solver's.
+     - Met. 85.5 s of CPU at tt on one core of an idle machine with the drawn blocks from their merged extractions (Z1), against 55.2 s on the schematics; with Magic's one-device-a-finger extraction it had taken 4 min 11 s (251 s of CPU) on a half-loaded machine. Margins within 0.01 mV of the default solver's.
    * - X7
      - ``prbs`` and ``decision`` never ran at ss, 1.62 V, 70 C or ff, 1.62 V, 0 C, nor at sf and fs.
      - moderate
@@ -271,16 +271,41 @@ benches named in the design notes.
      - minor
      - The datasheet gives supply power at every corner, and the design notes say what the fast corner's current costs the regulator.
      - Own stretch row ``power_corners`` (every corner, in use).
-     - Fixed. Power in use 1.71 mW at slow, 4.37 mW at tt and 11.55 mW at fast (``power_corners``, extracted); the datasheet gives all five corners, and the design notes (Current at fast) the regulator's load.
+     - Fixed. Power in use 1.36 mW at slow, 3.83 mW at tt and 10.50 mW at fast (``power_corners``, extracted); the datasheet gives all five corners, and the design notes (Current at fast) the regulator's load.
    * - Y1
      - With the comparator's and the copy's shares taken out, the replica chain against the main one gave 6 to 8 mV of threshold sigma, what a quarter-scale replica's gate area gives. The replicas and the comparator also drew current in use.
      - serious
      - The replicas' devices grew to about three times the gate area. A ``test`` input powers the replicas, the comparator and the injector's reference down in use.
      - ``make mismatch`` (threshold sigma per corner); own bench ``test_entry`` (entering test mode settles before ``enable``); row ``power`` with ``test`` low.
-     - Partly met. ``test`` powers the three blocks down (power in use 4.37 mW at tt), and entering test mode settles within 2 us (``test_entry``, 58.7 mV step at ``fast_highrc``). The replicas have three quarters of the core's fingers in stages 1 and 2, but the sigma by operating points stays at 6.7 to 7.4 mV and the eye half over sigma at ``slow_lowrc`` is 4.36 against 6. The trim on ``rin`` is not built. Listed as pending.
+     - Partly met. ``test`` powers the three blocks down (power in use 3.83 mW at tt), and entering test mode settles within 2 us (``test_entry``, 57.5 mV step at ``fast_highrc``). The replicas have three quarters of the core's fingers in stages 1 and 2, but the sigma by operating points stays at 6.7 to 7.4 mV and the eye half over sigma at ``slow_lowrc`` is 4.36 against 6. The trim on ``rin`` is not built. Listed as pending.
    * - Y5
      - A transient sample of ``decision`` costs over a minute, so 200 samples at four corners would take about 12 core-hours.
      - moderate
      - ``decision`` first takes three operating points (no current, a sent zero, a sent one) and runs its transient only below a screen level. ``make mismatch`` screens 200 samples at tt, slow, ``slow_lowrc`` and sf and runs the transient on the worst three of each.
      - ``make mismatch`` (``doc/mismatch.md``).
      - Partly met. The screen ran 200 samples at tt, slow and ``slow_lowrc`` with the transient on the worst 38 to 57 of each: no wrong decision, eye half over sigma 7.42, 7.00 and 4.36 (the last pending). The sf screen was stopped after 92 samples and is not recorded (pending).
+
+   * - Z1
+     - CI in a fresh clone on a busy machine failed, because every ``prbs`` run passed signoff's 30-minute time-out. The extracted channel held 1,276 transistors against the schematics' 240, one for each drawn finger, and ``prbs`` at tt took 5.3 times the schematic's CPU time.
+     - serious
+     - ``make merged`` extracts each drawn block flat with every capacitance and merges its parallel fingers into one device of the summed width with ``nf`` fingers, as the schematic has it. Every configuration simulates the drawn cells from those netlists (``extracted``), which signoff matches against the schematic and its own extraction.
+     - ``prbs`` at tt timed against the schematic in one session; ``.ci/run``'s CPU time; the mismatch rows on both netlists.
+     - Met. ``prbs`` at tt took 85.5 s of CPU against 55.2 s on the schematics (1.55 to 1) on an idle machine, where Magic's own extraction had taken 275 s. The mismatch rows agree with Magic's own extraction within their sampling error (design notes, Simulation from merged extractions). CI_FIGURES
+   * - Z3
+     - In use the comparator's clock still ran: only the preamp's bias stopped, the preamp outputs swung with no bias, and 2.03 mV pp of clock kick reached ``out`` every period at tt.
+     - serious
+     - The clock enters the comparator through a NAND with ``test``, so in use ``clkb`` stays high, the tail switch is off and the latch outputs are held in reset. A PMOS on ``test`` holds ``clkb`` against the clock's gate coupling. Drawn, with DRC and LVS passed.
+     - Own bench ``in_use`` and own row ``in_use`` (at most 0.1 mV pp at every corner).
+     - Met. 9.3 to 10.8 uV pp over the five corners (extracted). The comparator's delay at slow fell from 617 to 592 ps, still pending.
+   * - Z5
+     - Leaving test mode was never simulated, and the datasheet's procedure gave no wait before the first light.
+     - moderate
+     - Benched at the five corners. The step settles in 1.6 us at worst, so the regulator was left as it is and the datasheet gives a wait of 2 us after lowering ``test``.
+     - Own bench ``test_exit`` at every corner (``signoff sim``, recorded); datasheet.
+     - Recorded. ``vreg`` rises by up to 69.9 mV and ``out`` moves by up to 31.8 mV at ``fast_highrc``, and ``out`` is back within 1 mV in 1.51 us (``vreg`` within 2 mV in 1.58 us).
+   * - Z7
+     - A trial mismatch record was committed, the README and datasheet still called the replica quarter-scale, and the injector's copy row shares the main row's horizontal centre but not its vertical one.
+     - minor
+     - The trial record is removed and ignored, the texts corrected. The copy row stays 14.08 um above the main row, because a gradient costs at most 12 uV of ``ref`` for each uV/um, and using the copy's 2 mV share would take 160 uV/um.
+     - Reading; design notes, Injector.
+     - Fixed.

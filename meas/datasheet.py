@@ -35,6 +35,7 @@ SOURCES = {
     "power": "extracted",
     "glitch": "extracted",
     "ldo_start": "extracted",
+    "in_use": "extracted",
     "ldo_loop": "schematic",
     "ldo_step": "schematic",
     "model": "model",

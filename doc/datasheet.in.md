@@ -1,6 +1,6 @@
 # kregfront datasheet
 
-kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a replica of the TIA and buffer drawn at three quarters of their fingers. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light. The replicas, the comparator and the injector's reference are powered only in test mode, so in use they draw nothing.
+kregfront is one optical receiver channel for a short-range LiDAR sensor in SKY130. A three-stage inverter TIA with a 1.25 kOhm poly feedback resistor and an inverter buffer turn the photodiode current into a voltage at `out`, which drives a 100 fF post-amplifier input. Both run from their own 1.40 V rail `vreg`, made from the shared 1.8 V rail `vdd` by a flipped-voltage-follower LDO, so digital ripple on `vdd` never reaches the TIA's operating point. For production test, a 4-bit injector sinks a PRBS-7 test current from the TIA input, and a StrongARM comparator decides each bit against a replica of the TIA and buffer drawn at three quarters of their fingers. The self-test block `selftest` counts the comparator's errors, so every die can be tested without light. The replicas, the comparator and the injector's reference are powered only in test mode, and the comparator's clock is gated inside the block, so in use they draw only leakage and `clk_cmp` may keep running. The disturbance that it then leaves on `out` is 10.8 uV pp at most over the five corners (own bench `in_use`, extracted).
 
 <!-- datasheet: source -->
 
@@ -17,11 +17,11 @@ The channel's analog top `kregfront`:
 | `in` | analog input | Photodiode (490 fF). Light or the injector draws current out of `in`. |
 | `out` | analog output | Buffer output to the post-amplifier (100 fF). It falls for a sent one. |
 | `ref` | analog output | Replica level, the comparator's threshold, with 0.5 pF on chip |
-| `clk_cmp` | digital input | Comparator clock, 250 MHz, 3.0 ns after the rising edge of the logic clock |
+| `clk_cmp` | digital input | Comparator clock, 250 MHz, 3.0 ns after the rising edge of the logic clock. Ignored while `test` is low. |
 | `dout` | digital output | Decision, 1 for a sent one |
 | `bit3` to `bit0` | digital inputs | Injector bits, from `selftest` |
 | `code3` to `code0` | digital inputs | Half-weight copy for the replica, from `selftest` |
-| `test` | digital input | High in test mode: powers the replicas, the comparator and the injector's reference. Low in use. |
+| `test` | digital input | High in test mode: powers the replicas, the comparator and the injector's reference, and lets `clk_cmp` into the comparator. Low in use. |
 
 The self-test block `selftest`, on `vdd`:
 
@@ -121,16 +121,17 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 
 **Sequence.** For each code:
 
-1. Raise `test` at least 3 us before `enable`. Entering test mode powers the replicas, a load step on `vreg` that moves it by up to 59 mV at fast. `vreg` settles within 2 mV and `ref` within 1 mV in 2.0 us at worst (`fast_highrc`).
+1. Raise `test` at least 3 us before `enable`. Entering test mode powers the replicas, a load step on `vreg` that moves it by up to 57.5 mV at fast. `vreg` settles within 2 mV and `ref` within 1 mV in 1.99 us at worst (`fast_highrc`, own bench `test_entry`, extracted).
 2. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
 3. Release `rst_n`, then assert `enable`.
 4. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later, then lower `test`.
+5. After the last code, wait at least 2 us after lowering `test` before the channel receives light. Leaving test mode takes the replicas' load off `vreg`, which rises by up to 69.9 mV at fast, and `out` moves by up to 31.8 mV. `out` is back within 1 mV of its level in use in 1.51 us and `vreg` within 2 mV in 1.58 us at worst (`fast_highrc`, own bench `test_exit`, extracted).
 
 | Step | Code | Test current | Pass | Fail |
 |---|---|---|---|---|
 | 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
 | 2 | 1 | 5 uApp | recorded only | |
 
-Code 12 is the test. The second step runs the lowest code at which the channel made no error at any corner, code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). That record was made before the threshold path was drawn and the band limit came off `out`, and was not made again for this revision. Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (6.74 mV of threshold sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 14 us per die, most of it the 10 us wait after power-up and the 3 us entry into test mode, and each code takes 135 cycles (0.54 us).
+Code 12 is the test. The second step runs the lowest code at which the channel made no error at any corner, code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). That record was made before the threshold path was drawn and the band limit came off `out`, and was not made again for this revision. Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (6.74 mV of threshold sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 16 us per die, most of it the 10 us wait after power-up, the 3 us entry into test mode and the 2 us exit, and each code takes 135 cycles (0.54 us).
 
 **What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.

@@ -20,7 +20,7 @@ These notes keep the failures we met while bringing up the channel, with the cau
 
 **Resistor widths.** The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. R_F is now 2.85 um wide and 9.78 um long. Scaling the old 2 by 6.5 um resistor to 9.3 um gave 1.20 kOhm at tt instead of 1.26 kOhm, because the end resistance does not scale with the width. The well dividers are 1.41 um wide with their lengths scaled by 1.41. At slow `tia_op` gives R_F at 1.43 kOhm and the wells 301 mV below `vreg`, as before.
 
-**Current at fast.** The inverters sit on a fixed rail, so their current spreads about 7 to 1 from slow to fast. Supply power in use (`power_corners`, `test` low) is 1.71 mW at slow, 4.37 mW at tt and 11.55 mW at fast (`signoff run signoff/kregfront.toml`, drawn blocks extracted). At fast the regulator carries less than the 5.83 mA that the channel draws from `vdd` in use, and 8.11 mA in test mode with the replicas on (`ldo_loop`, `i_channel_ma`). The test-mode load is just over the 0.1 to 8 mA for which the regulator was designed, and `ldo_loop` opens the loop on the channel's own load too, where it keeps 117 degrees and 18.9 dB at fast. The price of the fast corner is the regulator's 8 mA point. The follower's resonance sets the gain margin there (12.5 dB at tt, the worst of the five corners, `ldo_loop`).
+**Current at fast.** The inverters sit on a fixed rail, so their current spreads about 8 to 1 from slow to fast. Supply power in use (`power_corners`, `test` low) is 1.36 mW at slow, 3.83 mW at tt and 10.50 mW at fast (`signoff run signoff/kregfront.toml`, drawn blocks from their merged extractions, comparator clock gated). At fast the regulator carries less than the 5.30 mA that the channel draws from `vdd` in use, and 7.84 mA in test mode with the replicas on (`ldo_loop`, `i_channel_ma`, 7.81 mA at `fast_highrc`). With Magic's one-device-a-finger extraction the test-mode load was 8.11 mA, just over the 0.1 to 8 mA for which the regulator was designed; the merged extractions take the kit's width shift at the devices' total width, as the schematics do, and bring it inside. `ldo_loop` opens the loop on the channel's own load too, where it keeps 117 degrees and 19.0 dB at fast. The price of the fast corner is the regulator's 8 mA point. The follower's resonance sets the gain margin there (12.5 dB at tt, the worst of the five corners, `ldo_loop`).
 
 ## Layout of the TIA core and buffer
 
@@ -33,6 +33,36 @@ The core and the buffer are drawn by `layout/tia_core.tcl` and `layout/tia_buffe
 **Rule checks met on the way.** A MIM sat within 1.34 um of an unrelated m3 line (capm.11), a via2 sat under the buffer's well MIM plate (capm.8), and m3 ran too close to a wide plate (met3.3d). Each was moved. With C_F cut to 160 fF, R_F's m3 lead no longer reached the smaller bottom plate and LVS found R_F open at `in`. The lead now turns up into the plate.
 
 **An extraction artefact on C_F.** Magic counts m4 over m3 inside the MIM as wiring, because its capacitor plane does not shield between them. That adds about 12 fF from `fb` to `in` beside C_F, so the extracted figures are slightly pessimistic. The channel top keeps its 30 fF estimate for `in` on top of the 31 fF that the extracted core carries, which is pessimistic too.
+
+## Simulation from merged extractions
+
+Magic extracts one transistor a finger, so the channel with its six drawn blocks held 1,276 transistors against the schematics' 240, and `prbs` at tt took 5.3 times the schematic's CPU time (275 s against 52 s on an idle machine of this kind, `signoff sim signoff/kregfront.toml prbs --corner tt` with and without `--schematic`). On a busy machine every `prbs` run then passed signoff's 30-minute time-out. `make merged` now extracts each drawn block flat from its GDS with capacitance only (`layout/extract.tcl`) and merges its parallel fingers (`layout/merge_fingers.py`): fingers with the same model, length, gate, bulk and pair of source and drain nets become one device with the summed width, `nf` set to their count and the junction areas and perimeters summed by net. Every capacitor that Magic writes is kept, and resistor segments stay as drawn. The configurations point each drawn cell at its merged netlist (`extracted` in the cell's entry), and signoff matches it against the schematic and against its own extraction's capacitance. The merged device is one multi-finger device as in the schematic, not `m` copies, so its mismatch is one draw for the whole gate area.
+
+| Block | Transistors, Magic | Transistors, merged | Capacitance |
+|---|---|---|---|
+| `tia_core` | 296 | 14 | 371.3 fF |
+| `tia_buffer` | 136 | 6 | 192.6 fF |
+| `tia_replica` | 260 | 23 | 538.5 fF |
+| `buffer_replica` | 160 | 13 | 364.2 fF |
+| `injector` | 166 | 116 | 1292.6 fF |
+| `comparator` | 262 | 62 | 470.7 fF |
+
+With the merged netlists `prbs` at tt took 98.5 s of CPU against 67.5 s on the schematics (1.46 to 1, and 1.42 in a second pair), where Magic's own extraction took 422.8 s in the same session (6.26 to 1, the machine about half loaded). Its margins at tt agree with Magic's own extraction within 0.002 mV (47.718 and 51.328 mV against 47.720 and 51.327 mV). Nets that the layout labels keep their labels, and the others take the schematic's name where the two transistor graphs give one net a class on each side, so the benches' probes of inner nets (`dump` in the injector, `stage1` and `stage2` in the core) still find them.
+
+**The kit's width shift follows the total width.** The kit shifts each corner's threshold by a term in 1/W, and for a device with `nf` it takes W as the device's total width. Magic's one-device-a-finger netlist gave each finger its own width, so at slow and fast the drawn blocks now simulate as their schematics do. The largest moves in the blocks' own rows are the buffer's gain at slow (-1.956 against -1.874 V/V, whose limit is -2.0), the replica's transimpedance error at slow (2.95% against -0.38%) and the core's bandwidth at slow (544.5 against 530.9 MHz). At tt nothing moves by more than 0.2 MHz or 0.001 dB. The silicon's fingers are narrow, so the one-device-a-finger netlist may be the closer of the two at the slow and fast corners, and the kit's models do not say which is right. The core and its replica are merged alike, so the threshold still tracks.
+
+**Mismatch figures.** The mismatch rows were run on both netlists with the same 20 seeds (`signoff run signoff/kregfront.toml` for the merged netlists, `signoff sim signoff/kregfront.toml decision --corner tt,slow,slow_lowrc --samples 20` and `injector --corner tt --samples 20` with the `extracted` keys taken out for Magic's own). The draws are not the same devices, since a finger and a merged device each get their own, so the comparison is between the two sets' statistics. No sample made a wrong decision on either.
+
+| Figure | Merged: mean, sigma, worst | Magic's own: mean, sigma, worst | Without mismatch, merged against Magic's |
+|---|---|---|---|
+| `decision` margin at tt | 46.0, 4.0, 33.8 mV | 44.8, 4.8, 36.2 mV | 50.09 and 50.10 mV |
+| `decision` margin at slow | 48.1, 4.0, 36.4 mV | 46.5, 4.6, 37.9 mV | 52.75 and 51.89 mV |
+| `decision` margin at `slow_lowrc` | 32.4, 5.0, 22.4 mV | 29.3, 5.2, 19.0 mV | 32.05 and 31.17 mV |
+| `injector` error over mismatch at tt | 0.110, 0.090, 0.364 dB | 0.092, 0.090, 0.344 dB | 0.065 and 0.065 dB |
+
+The standard error of a difference of two means of 20 samples is about 1.4 to 1.6 mV here, so the means agree within their sampling error at tt and slow. At `slow_lowrc` the merged mean is 3.2 mV higher, 0.9 mV of it the width shift without mismatch, and the remaining 2.3 mV is about 1.4 standard errors. The sigmas agree within what 20 samples can tell (a variance ratio of 1.45 at most, against about 2.5 for 5% significance).
+
+**A stale extraction file.** Magic's `ext2spice` reads its `.ext` files from the working folder only, not from the extract path. With an old `.ext` left in the working folder it quietly wrote the old netlist, and with none it wrote nothing. `layout/extract.tcl` therefore changes to the cell's own build folder before extracting, and make removes the old netlist first.
 
 ## LDO
 
@@ -89,6 +119,10 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Drawn, the comparator was slower.** Extracted, the first drawing took 715 ps at slow from 5 mV into the self-test's flip-flop (`signoff run signoff/comparator.toml`), against 391 ps on the schematic, and its memory was 4 mV at slow. The lines of `ap` and `an` ran side by side (27 fF between them, a Miller load on the preamp's differential output, which reached 17.5 mV 0.4 ns after the edge against 39 mV on the schematic), `dout` and `doutb` shared 10 fF and `clkb` carried 22 fF. The pairs' lines are now apart (8.7, 3.5 and 3.9 fF between `ap` and `an`, `dout` and `doutb`, `outp` and `outn`), the latch input pair is 42 um, and the clock inverter's NMOS, the reset devices, the equaliser, the set and reset inverters and the output latch are twice their first widths. The delay is 617 ps at slow and 252 ps at tt, still over the 500 ps that leaves the flip-flop its setup time at ss, and stays pending. `cmp_delay` (drawn) gives a memory of 3 mV at slow and 2 mV at `slow_lowrc`, and 628 and 650 ps from +-10 mV. At the fast crossings the memory is 5 to 6 mV (`make crossings`); its cause there was not analysed. Every PRBS and decision row still makes no error at slow, because the eye there is 20 mV or more, where the comparator decides faster.
 
+**The clock ran in use.** With `test` low only the preamp's bias stopped. The chip's `clk_cmp` kept running the clock inverter, the tail switch and the latch, the preamp outputs swung 1.15 V pp with no bias to hold them (the comparator alone at tt, schematic), and 2.03 mV pp of clock kick reached `out` every period at tt (2.19 mV at slow and 1.93 mV at fast, own bench `in_use`). That is about 1.5 uApp at the TIA input. The clock inverter is now a NAND of `clk` and `test`, one half beside each latch half. In each NMOS stack the static `test` device (lvt, 24 um) sits at the `vss` end, so in test mode the middle node waits at `vss` and `clkb` falls through the `clk` device (lvt, 12 um) alone, 21 ps sooner at slow than from the 16 um inverter before it. A 19.2 um PMOS on `test` holds `clkb` at `vdd` in use against the `clk` devices' gate coupling, which still puts a spike of 50 to 70 mV on it at each edge. With `clkb` high the tail switch is off and both latch outputs are held in reset, so the equaliser stays off and the output latch keeps its state. The stacks' middle nodes charge once to about a threshold below `vdd` and then float. `in_use` now gives 9.3 to 10.8 uV pp on `out` over the five corners against an own limit of 100 uV. The block grew from 81.3 by 42.0 um to 82.7 by 44.9 um, and its delay at slow fell from 617 to 592 ps. Its memory is 2 mV at slow and 1 mV at `slow_lowrc` (`cmp_delay`), and still 5 and 6 mV at `fast_highrc` and at `fast_highrc` with 1.62 V.
+
+**A quiet channel stopped the trapezoidal rule.** With the clock gated, `power` (which runs the channel in use for 200 ns) stopped at 132 ns at slow and `slow_lowrc` with "timestep too small", whatever the maximum step, KLU or gmin. We did not find the node behind it: ngspice named a different one in each run, and the stacks' floating middle nodes were still charging slowly when it stopped. Gear integration runs through, and gives the same power as the trapezoidal rule within 0.02% at tt and fast.
+
 ## Injector
 
 **Narrow-width error.** Narrow unit sinks and cascodes made the injector's current depart from the reference by the kit's narrow-width effect. Every sink and cascode now uses 2 um fingers, and the error against the photodiode path is 0.06 dB at every corner (`injector`).
@@ -107,7 +141,9 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 The replicas, the comparator and the injector's reference serve only the self-test, so a `test` input powers them down in use. Each replica sits on its own rail behind a PMOS header (1000 um in `tia_replica`, 900 um in `buffer_replica`, 20 um fingers) driven by an inverter of `test`. The headers drop a few millivolts, and the two widths were chosen so that the threshold's shift from both drops together is 0.27 mV at fast (schematic). The comparator's bias resistor has an NMOS footer and its bias node a PMOS pull-up, so its tail is fully off, and the injector's reference is pulled to `vss` through an NMOS.
 
-**Entering test mode.** Raising `test` powers the replicas, a load step on `vreg` that grows with the corner's current. The own bench `test_entry` raises it at 0.2 us (schematic regulator, drawn blocks extracted). `vreg` moves by 28.6 mV at slow, 38.7 mV at tt and 58.7 mV at `fast_highrc`, and settles within 2 mV, with `ref` within 1 mV, in 0.81 to 1.99 us (the longest at `fast_highrc`). The production test therefore raises `test` 3 us before `enable`.
+**Entering test mode.** Raising `test` powers the replicas, a load step on `vreg` that grows with the corner's current. The own bench `test_entry` raises it at 0.2 us (schematic regulator, drawn blocks from their merged extractions, this revision). `vreg` moves by 28.6 mV at slow, 38.3 mV at tt and 57.5 mV at `fast_highrc`, and settles within 2 mV, with `ref` within 1 mV, in 0.83 to 1.99 us (the longest at `fast_highrc`). The production test therefore raises `test` 3 us before `enable`.
+
+**Leaving test mode.** Lowering `test` takes the replicas' load off `vreg`, which then rises until the regulator's loop catches it. The own bench `test_exit` lowers `test` at 0.2 us with code 12 on the copy (schematic regulator, drawn blocks from their merged extractions). `vreg` rises by 22.5 mV at `slow_lowrc`, 37.5 mV at tt and 69.9 mV at `fast_highrc`, and `out` moves by 10.4 to 31.8 mV. `out` is back within 1 mV of its final level, and `vreg` within 2 mV, 0.70 to 1.58 us after the fall (the longest at `fast_highrc`). The production test therefore waits 2 us after lowering `test` before the first light, and the regulator was left as it is.
 
 **Threshold drawn as the core.** With schematic replicas of multi-finger devices, `ref` sat 10 to 12 mV off the eye's centre at sf and 2 to 3 mV the other way at fs, because the kit shifts a device's corner threshold by its finger width while the drawn core is one device a finger. Both replicas are now drawn with the core's and buffer's finger widths, and every channel bench runs them extracted. The first headers, in 5 um fingers, put 400 devices into the extracted replicas, half their count, and `prbs` took 8 min 38 s at tt. In 20 um fingers the headers are 100 devices and `prbs` takes 5 min 46 s with the default solver (same margins within 0.02 mV). With KLU as the solver (`.options klu` in the deck) it takes 4 min 11 s on one core at tt (251 s of CPU, the machine about half busy) with the same margins within 0.01 mV, and 4 min 36 s inside a whole `signoff run` beside other simulations. `decision` stays on the default solver, because with KLU one of its operating points at `slow_lowrc` converged only through ngspice's transient fallback.
 
