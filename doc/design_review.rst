@@ -229,7 +229,7 @@ benches named in the design notes.
      - serious
      - ``tia_replica`` and ``buffer_replica`` are drawn with the core's and buffer's finger widths and style, with the MIM dummy on the input, and every channel row runs them extracted.
      - ``prbs`` prints ``threshold_offset_mv`` at the five corners, and ``make crossings`` at sf (1.62 V, 0 C) and fs (1.98 V, 70 C); own configuration ``signoff/replica.toml``.
-     - Met. ``threshold_offset_mv`` -1.8, +0.0 and -1.7 mV at tt, slow and fast (``signoff run``), -1.2 mV at sf and -2.8 mV at fs (``make crossings``), all extracted. Outside the named points the offset reaches +4.2 mV at ``slow_lowrc``, -4.0 mV at ``fast_highrc`` and -5.6 mV at ss, 1.62 V, 70 C.
+     - Met. ``threshold_offset_mv`` -1.7, -0.1 and -2.1 mV at tt, slow and fast (``signoff run``), -2.1 mV at sf and -1.7 mV at fs (``make crossings``), all from the merged extractions. Outside the named points the offset reaches +3.7 mV at ``slow_lowrc``, -4.6 mV at ``fast_highrc`` and -4.7 mV at ss, 1.62 V, 70 C.
    * - X4
      - The comparator's preamp held the last bit: after a run of ones a zero needed about 9 mV of overdrive at slow.
      - serious
