@@ -63,7 +63,7 @@ benches named in the design notes.
      - serious
      - PMOS-input StrongARM (pfet_01v8_lvt pair) on ``vdd``, decision and SR latch within 0.5 ns at slow.
      - Own bench ``cmp_delay`` at ss, 1.62 V, 0 C, common mode 0.50 to 0.75 V, +-10 mV; row ``prbs`` at slow.
-     - Met on the schematic (480 ps at slow), missed drawn. The drawn comparator, with its clock gate, gives 549 ps at slow and 570 ps at ``slow_lowrc`` from +-10 mV in ``cmp_delay``, and 592 ps from 5 mV into the self-test's flip-flop (``signoff/comparator.toml``), listed as pending. ``prbs`` counts 0 errors at every corner.
+     - Met on the schematic (480 ps at slow), missed drawn. The drawn comparator, with its clock gate, gives 549 ps at slow and 570 ps at ``slow_lowrc`` from +-10 mV in ``cmp_delay``, and 583.5 ps from 5 mV into the self-test's flip-flop (``signoff/comparator.toml``), listed as pending. ``prbs`` counts 0 errors at every corner.
    * - R6
      - A 4 um^2 NMOS pair and a quarter-scale first inverter use up a 7 mV sigma budget against a 30 mV
        half-swing before the buffers and the current copy are counted.
@@ -163,7 +163,7 @@ benches named in the design notes.
      - moderate
      - lvt latch PMOS, stronger tail and reset, a faster output latch.
      - ``cmp_delay``; slack to the capture edge at ss, 70 C, 1.62 V.
-     - Met on the schematic (480 ps at slow, 484 ps at ``slow_lowrc``). Drawn, 592 ps at slow from 5 mV, pending (R5).
+     - Met on the schematic (480 ps at slow, 484 ps at ``slow_lowrc``). Drawn, 583.5 ps at slow from 5 mV, pending (R5).
    * - V9
      - Start-up at ff, 1.98 V, 70 C with high R and C settled in 9.0 us against 10 us.
      - moderate
@@ -235,7 +235,7 @@ benches named in the design notes.
      - serious
      - Either latch output, once high, shorts the preamp outputs until the latch resets, so each decision starts from zero.
      - Own bench ``cmp_delay`` prints ``memory_mv``, the smallest overdrive decided right after seven bits of the other sign, at slow and ``slow_lowrc``.
-     - Improved, aim missed. ``memory_mv`` 2 mV at slow and 1 mV at ``slow_lowrc`` with the comparator drawn and its clock gated, about 9 mV before the equaliser, and 5 and 6 mV at ``fast_highrc`` and at ``fast_highrc`` with 1.62 V (``cmp_delay``). Listed as pending. The drawn comparator's delay at slow, 592 ps from 5 mV against 500 ps, is pending too.
+     - Improved, aim missed. ``memory_mv`` 2 mV at slow and 1 mV at ``slow_lowrc`` with the comparator drawn and its clock gated, about 9 mV before the equaliser, and 5 and 6 mV at ``fast_highrc`` and at ``fast_highrc`` with 1.62 V (``cmp_delay``). Listed as pending. The drawn comparator's delay at slow, 583.5 ps from 5 mV against 500 ps, is pending too.
    * - X5
      - At 8 mA (tt) the regulator's fast loop had 6 dB of gain margin at the super-source follower's resonance near 79 MHz, and ``vg``, ``x`` and ``y`` carried no wire estimate.
      - serious
@@ -290,13 +290,13 @@ benches named in the design notes.
      - serious
      - ``make merged`` extracts each drawn block flat with every capacitance and merges its parallel fingers into one device of the summed width with ``nf`` fingers, as the schematic has it. Every configuration simulates the drawn cells from those netlists (``extracted``), which signoff matches against the schematic and its own extraction.
      - ``prbs`` at tt timed against the schematic in one session; ``.ci/run``'s CPU time; the mismatch rows on both netlists.
-     - Met. ``prbs`` at tt took 85.5 s of CPU against 55.2 s on the schematics (1.55 to 1) on an idle machine, where Magic's own extraction had taken 275 s. The mismatch rows agree with Magic's own extraction within their sampling error (design notes, Simulation from merged extractions). CI_FIGURES
+     - Partly met. ``prbs`` at tt took 85.5 s of CPU against 55.2 s on the schematics (1.55 to 1) on an idle machine, where Magic's own extraction had taken 275 s. The mismatch rows agree with Magic's own extraction within their sampling error (design notes, Simulation from merged extractions). ``.ci/run`` took 29.8 core-minutes on the machine where the schematic ``prbs`` took 57.2 s, about 63 core-minutes scaled to a 2-minute machine against the aim of 60 (pending). CI was not run on a busy machine.
    * - Z3
      - In use the comparator's clock still ran: only the preamp's bias stopped, the preamp outputs swung with no bias, and 2.03 mV pp of clock kick reached ``out`` every period at tt.
      - serious
      - The clock enters the comparator through a NAND with ``test``, so in use ``clkb`` stays high, the tail switch is off and the latch outputs are held in reset. A PMOS on ``test`` holds ``clkb`` against the clock's gate coupling. Drawn, with DRC and LVS passed.
      - Own bench ``in_use`` and own row ``in_use`` (at most 0.1 mV pp at every corner).
-     - Met. 9.3 to 10.8 uV pp over the five corners (extracted). The comparator's delay at slow fell from 617 to 592 ps, still pending.
+     - Met. 9.3 to 10.8 uV pp over the five corners (extracted). The comparator's delay at slow fell from 617 to 583.5 ps, still pending.
    * - Z5
      - Leaving test mode was never simulated, and the datasheet's procedure gave no wait before the first light.
      - moderate

@@ -87,7 +87,7 @@ In the rows marked extracted, the six drawn blocks (TIA core, buffer, both repli
 | Wrong decisions without mismatch at every corner, the worst runs of PRBS-7 | 0 | 0 | 0 | at most 0 (own row) | bits | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 | Wrong decisions of the replica-threshold comparator over mismatch at the slow corners, the worst runs of PRBS-7 | 0 |  | 0 | at most 0 (own row) | bits | met | extracted | signoff run signoff/kregfront.toml, corners slow slow_lowrc, 40 mismatch samples, every sample equal |
 | LDO fast-loop gain margin, worst of 0.1, 5 and 8 mA load, with the follower's wire estimates | 12.54 | 12.54 | 14.34 | at least 10 (own row) | dB | met | schematic | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
-| Disturbance on out in use (test low, injector off, the comparator clock running at 250 MHz), the worst peak-to-peak within one clock period with the idle level's drift taken out | 9.266 | 10.7 | 10.8 | at most 100 (own row) | uV | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
+| Disturbance on out in use (test low, injector off, the comparator clock running at 250 MHz), the worst peak-to-peak within one clock period with the idle level's drift taken out | 9.277 | 10.7 | 10.79 | at most 100 (own row) | uV | met | extracted | signoff run signoff/kregfront.toml, corners tt slow fast slow_lowrc fast_highrc |
 
 ## Self-test
 
@@ -99,7 +99,7 @@ In the rows marked extracted, the six drawn blocks (TIA core, buffer, both repli
 | slow | 0 | 134 | 52.0 | 52.2 | 8.7 | -0.1 |
 | fast | 0 | 134 | 36.3 | 40.4 | 1.5 | -2.1 |
 | slow_lowrc | 0 | 134 | 42.5 | 35.0 | 9.1 | +3.7 |
-| fast_highrc | 0 | 134 | 45.5 | 54.6 | 1.7 | -4.6 |
+| fast_highrc | 0 | 134 | 45.5 | 54.6 | 1.6 | -4.6 |
 
 ## Model
 

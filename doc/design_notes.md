@@ -49,6 +49,8 @@ Magic extracts one transistor a finger, so the channel with its six drawn blocks
 
 With the merged netlists `prbs` at tt took 98.5 s of CPU against 67.5 s on the schematics (1.46 to 1, and 1.42 in a second pair), where Magic's own extraction took 422.8 s in the same session (6.26 to 1, the machine about half loaded). Its margins at tt agree with Magic's own extraction within 0.002 mV (47.718 and 51.328 mV against 47.720 and 51.327 mV). Nets that the layout labels keep their labels, and the others take the schematic's name where the two transistor graphs give one net a class on each side, so the benches' probes of inner nets (`dump` in the injector, `stage1` and `stage2` in the core) still find them.
 
+**CI's time.** `bash .ci/run` in a fresh clone on an idle machine with 8 cores took 5 min 23 s and 29.8 core-minutes (user and system, `/usr/bin/time`), and the schematic `prbs` at tt took 57.2 s of CPU on the same machine right after it (86.6 s on the merged extractions, 1.51 to 1). The last CI recorded before this revision, on Magic's one-device-a-finger extraction, took 106 core-minutes on another machine, whose schematic `prbs` time was not recorded. CI is 31 times the schematic `prbs` here, so on a machine where the schematic `prbs` takes 2 minutes it would take about 63 core-minutes, against an aim of 60. The whole channel's `signoff run` takes most of it. In the first CI run of this revision its run folders give 685 s for the 65 `decision` runs, 456 s for the five `prbs` runs, 218 s for `power` and 157 s for `in_use`; the last two then went from 20 ps steps to 100 and 50 ps with the same figures (94 and 92 s for five corners in `signoff sim`), and CI fell from 35.9 to 29.8 core-minutes. CI was not run on a busy machine.
+
 **The kit's width shift follows the total width.** The kit shifts each corner's threshold by a term in 1/W, and for a device with `nf` it takes W as the device's total width. Magic's one-device-a-finger netlist gave each finger its own width, so at slow and fast the drawn blocks now simulate as their schematics do. The largest moves in the blocks' own rows are the buffer's gain at slow (-1.956 against -1.874 V/V, whose limit is -2.0), the replica's transimpedance error at slow (2.95% against -0.38%) and the core's bandwidth at slow (544.5 against 530.9 MHz). At tt nothing moves by more than 0.2 MHz or 0.001 dB. The silicon's fingers are narrow, so the one-device-a-finger netlist may be the closer of the two at the slow and fast corners, and the kit's models do not say which is right. The core and its replica are merged alike, so the threshold still tracks.
 
 **Mismatch figures.** The mismatch rows were run on both netlists with the same 20 seeds (`signoff run signoff/kregfront.toml` for the merged netlists, `signoff sim signoff/kregfront.toml decision --corner tt,slow,slow_lowrc --samples 20` and `injector --corner tt --samples 20` with the `extracted` keys taken out for Magic's own). The draws are not the same devices, since a finger and a merged device each get their own, so the comparison is between the two sets' statistics. No sample made a wrong decision on either.
@@ -119,7 +121,7 @@ With 100 ns edges the step now gives 89 to 113 mV of undershoot and 92 to 117 mV
 
 **Drawn, the comparator was slower.** Extracted, the first drawing took 715 ps at slow from 5 mV into the self-test's flip-flop (`signoff run signoff/comparator.toml`), against 391 ps on the schematic, and its memory was 4 mV at slow. The lines of `ap` and `an` ran side by side (27 fF between them, a Miller load on the preamp's differential output, which reached 17.5 mV 0.4 ns after the edge against 39 mV on the schematic), `dout` and `doutb` shared 10 fF and `clkb` carried 22 fF. The pairs' lines are now apart (8.7, 3.5 and 3.9 fF between `ap` and `an`, `dout` and `doutb`, `outp` and `outn`), the latch input pair is 42 um, and the clock inverter's NMOS, the reset devices, the equaliser, the set and reset inverters and the output latch are twice their first widths. The delay is 617 ps at slow and 252 ps at tt, still over the 500 ps that leaves the flip-flop its setup time at ss, and stays pending. `cmp_delay` (drawn) gives a memory of 3 mV at slow and 2 mV at `slow_lowrc`, and 628 and 650 ps from +-10 mV. At the fast crossings the memory is 5 to 6 mV (`make crossings`); its cause there was not analysed. Every PRBS and decision row still makes no error at slow, because the eye there is 20 mV or more, where the comparator decides faster.
 
-**The clock ran in use.** With `test` low only the preamp's bias stopped. The chip's `clk_cmp` kept running the clock inverter, the tail switch and the latch, the preamp outputs swung 1.15 V pp with no bias to hold them (the comparator alone at tt, schematic), and 2.03 mV pp of clock kick reached `out` every period at tt (2.19 mV at slow and 1.93 mV at fast, own bench `in_use`). That is about 1.5 uApp at the TIA input. The clock inverter is now a NAND of `clk` and `test`, one half beside each latch half. In each NMOS stack the static `test` device (lvt, 24 um) sits at the `vss` end, so in test mode the middle node waits at `vss` and `clkb` falls through the `clk` device (lvt, 12 um) alone, 21 ps sooner at slow than from the 16 um inverter before it. A 19.2 um PMOS on `test` holds `clkb` at `vdd` in use against the `clk` devices' gate coupling, which still puts a spike of 50 to 70 mV on it at each edge. With `clkb` high the tail switch is off and both latch outputs are held in reset, so the equaliser stays off and the output latch keeps its state. The stacks' middle nodes charge once to about a threshold below `vdd` and then float. `in_use` now gives 9.3 to 10.8 uV pp on `out` over the five corners against an own limit of 100 uV. The block grew from 81.3 by 42.0 um to 82.7 by 44.9 um, and its delay at slow fell from 617 to 592 ps. Its memory is 2 mV at slow and 1 mV at `slow_lowrc` (`cmp_delay`), and still 5 and 6 mV at `fast_highrc` and at `fast_highrc` with 1.62 V.
+**The clock ran in use.** With `test` low only the preamp's bias stopped. The chip's `clk_cmp` kept running the clock inverter, the tail switch and the latch, the preamp outputs swung 1.15 V pp with no bias to hold them (the comparator alone at tt, schematic), and 2.03 mV pp of clock kick reached `out` every period at tt (2.19 mV at slow and 1.93 mV at fast, own bench `in_use`). That is about 1.5 uApp at the TIA input. The clock inverter is now a NAND of `clk` and `test`, one half beside each latch half. In each NMOS stack the static `test` device (lvt, 24 um) sits at the `vss` end, so in test mode the middle node waits at `vss` and `clkb` falls through the `clk` device (lvt, 12 um) alone, 21 ps sooner at slow than from the 16 um inverter before it. A 19.2 um PMOS on `test` holds `clkb` at `vdd` in use against the `clk` devices' gate coupling, which still puts a spike of 50 to 70 mV on it at each edge. With `clkb` high the tail switch is off and both latch outputs are held in reset, so the equaliser stays off and the output latch keeps its state. The stacks' middle nodes charge once to about a threshold below `vdd` and then float. `in_use` now gives 9.3 to 10.8 uV pp on `out` over the five corners against an own limit of 100 uV. The block grew from 81.3 by 42.0 um to 82.7 by 44.9 um, and its delay at slow fell from 617 to 592 ps on Magic's one-device-a-finger extraction (583.5 ps on the merged one, `signoff run signoff/comparator.toml`). Its memory is 2 mV at slow and 1 mV at `slow_lowrc` (`cmp_delay`), and still 5 and 6 mV at `fast_highrc` and at `fast_highrc` with 1.62 V.
 
 **A quiet channel stopped the trapezoidal rule.** With the clock gated, `power` (which runs the channel in use for 200 ns) stopped at 132 ns at slow and `slow_lowrc` with "timestep too small", whatever the maximum step, KLU or gmin. We did not find the node behind it: ngspice named a different one in each run, and the stacks' floating middle nodes were still charging slowly when it stopped. Gear integration runs through, and gives the same power as the trapezoidal rule within 0.02% at tt and fast.
 
