@@ -150,18 +150,13 @@ def test_multiplier_is_refused():
         merge_fingers.merge(devices)
 
 
-@pytest.mark.parametrize("extraction", ["missing_port.spice", "empty.spice", "garbled.spice", "absent.spice"])
-def test_failed_merge_writes_nothing(tmp_path, extraction):
-    out = tmp_path / "demo.spice"
-    status = merge_fingers.main([f"{CASES}/{extraction}", "--cell", "demo",
-                                 "--schematic", f"{CASES}/demo.sp", "--out", str(out)])
-    assert status == 1
-    assert not out.exists()
-
-
-def test_schematic_without_the_cell_fails(tmp_path):
-    out = tmp_path / "other.spice"
-    status = merge_fingers.main([f"{CASES}/fingers.spice", "--cell", "other",
+# the last case names a cell that the schematic does not hold
+@pytest.mark.parametrize("extraction, cell", [
+    ("missing_port.spice", "demo"), ("empty.spice", "demo"), ("garbled.spice", "demo"),
+    ("absent.spice", "demo"), ("fingers.spice", "other")])
+def test_failed_merge_writes_nothing(tmp_path, extraction, cell):
+    out = tmp_path / f"{cell}.spice"
+    status = merge_fingers.main([f"{CASES}/{extraction}", "--cell", cell,
                                  "--schematic", f"{CASES}/demo.sp", "--out", str(out)])
     assert status == 1
     assert not out.exists()
