@@ -16,7 +16,7 @@ vmark mark 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 vheld held 0 {hold}
 
 * The configuration's reltol of 1e-4 alone would allow tens of uV on out, against a limit
-* of 100 uV. At tt the figure moves by 0.5 uV between 1e-4 and 1e-5, and with the clock
+* of 100 uV. At tt the figure moves by 0.02 uV between 1e-4 and 1e-5, and with the clock
 * held it reads below 0.001 uV.
 .options reltol=1e-5 vntol=1e-7 klu
 

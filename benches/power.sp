@@ -9,7 +9,7 @@ vclk_cmp clk_cmp_drive 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 vzero zero 0 0
 
 * With the comparator's clock gated the channel is quiet, and at ss the trapezoidal rule
-* rings to a halt at 132 ns (timestep too small). Gear integration runs through, and at
+* stops at 132 ns with too small a timestep. Gear integration runs through, and at
 * tt and fast it gives the trapezoidal run's power within 0.02%.
 .options method=gear
 
