@@ -122,7 +122,7 @@ Everything still open is in `signoff/pending`, which `make test` prints, each ro
 
 ### Release
 
-`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. On the last commit it took 6 min 33 s and 37.8 core-minutes of CPU (user and system), where the schematic `prbs` at tt took 65.6 s of CPU on the same machine right after it, and on a commit before the last documents 5 min 23 s and 29.8 core-minutes, with 57.2 s for the schematic `prbs`. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
+`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. Three runs on this revision's circuits took 29.8, 37.8 and 33.4 core-minutes of CPU (user and system) and 5 min 23 s to 6 min 33 s. The schematic `prbs` at tt, timed on the same machine right after the first two, took 57.2 and 65.6 s of CPU. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
 
 | Configuration | Verdict |
 |---|---|
