@@ -7,7 +7,7 @@ and the plan was changed for each. A later pass added case S1 on the start-up ro
 read and run at the crossings of the specification's ranges, which gave cases V1 to V11. The regulator's
 revision for V1 changed its architecture, so the revised plan was reviewed again before it was
 designed, which gave cases W1 to W5. The signed-off channel's netlists, benches and waveforms were then read,
-and the channel was run at points beyond its corners, which gave cases X1 to X10, Y1 and Y5. The drawn threshold path was then read, run in a fresh clone as CI runs it and run beyond its rows, which gave cases Z1 to Z8. Of these, Z1, Z3, Z5 and Z7 are closed in this revision, and the others wait for the self-test's timing and the trimmed threshold. The last column
+and the channel was run at points beyond its corners, which gave cases X1 to X10, Y1 and Y5. The drawn threshold path was then read, run in a fresh clone as CI runs it and run beyond its rows, which gave cases Z1 to Z9. Of these, Z1, Z3, Z5, Z7 and Z9 are closed in this revision, and the others wait for the self-test's timing and the trimmed threshold. The last column
 says where each case stands in this revision. Its figures come from ``signoff run signoff/kregfront.toml`` at the five corners
 (tt, slow, fast, ``slow_lowrc`` and ``fast_highrc``) with the six drawn blocks extracted and the regulator as a schematic, or from the own
 benches named in the design notes.
@@ -309,3 +309,9 @@ benches named in the design notes.
      - The trial record is removed and ignored, the texts corrected. The copy row stays 14.08 um above the main row, because a gradient costs at most 12 uV of ``ref`` for each uV/um, and using the copy's 2 mV share would take 160 uV/um.
      - Reading; design notes, Injector.
      - Fixed.
+   * - Z9
+     - The datasheet's production test named code 1 as error-free and gave ``clk_cmp``'s phase no tolerance.
+     - minor
+     - Datasheet and pending row corrected.
+     - ``prbs`` at code 1, tt and fast.
+     - Fixed. 21 errors at each, every one a one after a one.

@@ -112,7 +112,7 @@ Each is a patch, applied by `signoff` to a copy of the project, that must turn a
 
 ### Records
 
-Longer records are make targets, run outside CI. `make crossings` runs each block's short benches, `prbs` and `decision` among them, at the crossings of the specification's ranges and at sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and writes `doc/crossings.md`. No run at any of them made a wrong decision in `prbs` or `decision` (made again for this revision, drawn blocks from their merged extractions). The threshold's offset from the eye's centre in `prbs` there is -2.1 mV at sf, -1.7 mV at fs and -0.6 mV at ff, 1.62 V, 0 C, and reaches +3.7 mV at `slow_lowrc` and -4.7 mV at ss, 1.62 V, 70 C and at `fast_highrc` with 1.62 V, against -1.7, -0.1 and -2.1 mV at tt, slow and fast (`signoff run`). `doc/mismatch.md` and `doc/codes.md` were made with Magic's one-device-a-finger extraction, before the merged extractions and the comparator's clock gate, and were not made again. `make mismatch` screens 200 mismatch samples of the decision at each of tt, slow, `slow_lowrc` and sf by operating points, runs the transient on the worst of them, and writes `doc/mismatch.md`. At tt, slow and `slow_lowrc` no screened sample made a wrong decision. The threshold's sigma by operating points is 6.74, 7.41 and 7.31 mV and the nominal eye half is 7.42, 7.00 and 4.36 sigmas, so `slow_lowrc` misses the aim of 6 and is pending. The sf screen was stopped after 92 of 200 samples and is not recorded. `make model-records` writes `doc/model_records.md`, made again on the merged extractions. `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`). It was last run before this revision (with the band limit on `out` and schematic replicas) and was not run again, so its finding that code 1 makes no error at any corner is not shown for the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
+Longer records are make targets, run outside CI. `make crossings` runs each block's short benches, `prbs` and `decision` among them, at the crossings of the specification's ranges and at sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and writes `doc/crossings.md`. No run at any of them made a wrong decision in `prbs` or `decision` (made again for this revision, drawn blocks from their merged extractions). The threshold's offset from the eye's centre in `prbs` there is -2.1 mV at sf, -1.7 mV at fs and -0.6 mV at ff, 1.62 V, 0 C, and reaches +3.7 mV at `slow_lowrc` and -4.7 mV at ss, 1.62 V, 70 C and at `fast_highrc` with 1.62 V, against -1.7, -0.1 and -2.1 mV at tt, slow and fast (`signoff run`). `doc/mismatch.md` and `doc/codes.md` were made with Magic's one-device-a-finger extraction, before the merged extractions and the comparator's clock gate, and were not made again. `make mismatch` screens 200 mismatch samples of the decision at each of tt, slow, `slow_lowrc` and sf by operating points, runs the transient on the worst of them, and writes `doc/mismatch.md`. At tt, slow and `slow_lowrc` no screened sample made a wrong decision. The threshold's sigma by operating points is 6.74, 7.41 and 7.31 mV and the nominal eye half is 7.42, 7.00 and 4.36 sigmas, so `slow_lowrc` misses the aim of 6 and is pending. The sf screen was stopped after 92 of 200 samples and is not recorded. `make model-records` writes `doc/model_records.md`, made again on the merged extractions. `make codes` runs the PRBS self-test at codes 1 to 4 at every corner (`doc/codes.md`). It was last run before this revision (with the band limit on `out` and schematic replicas) and was not run again. Its finding that code 1 makes no error at any corner does not hold for the drawn channel, where code 1 makes 21 errors at tt and at fast (`signoff sim signoff/kregfront.toml prbs --corner tt,fast --at code=1`, extracted), each a one decided right after a one. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 
 The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 120.5 mV of undershoot (`fast_highrc`) and 115.7 mV of overshoot (slow) at the five corners, and settles within 2 mV in up to 1.78 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 247 mV, recorded only. Entering test mode (own bench `test_entry`) moves `vreg` by up to 57.5 mV and settles within 2 mV in up to 1.99 us. Leaving it (own bench `test_exit`) moves `vreg` by up to 69.9 mV and `out` by up to 31.8 mV, and `out` is back within 1 mV in up to 1.51 us (`fast_highrc`, `vreg` within 2 mV in 1.58 us).
 

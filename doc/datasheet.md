@@ -18,7 +18,7 @@ The channel's analog top `kregfront`:
 | `in` | analog input | Photodiode (490 fF). Light or the injector draws current out of `in`. |
 | `out` | analog output | Buffer output to the post-amplifier (100 fF). It falls for a sent one. |
 | `ref` | analog output | Replica level, the comparator's threshold, with 0.5 pF on chip |
-| `clk_cmp` | digital input | Comparator clock, 250 MHz, 3.0 ns after the rising edge of the logic clock. Ignored while `test` is low. |
+| `clk_cmp` | digital input | Comparator clock, 250 MHz, 3.0 ns after the rising edge of the logic clock, held there within the tester's edge accuracy because at the slow corner a small error either way fails good dies. Ignored while `test` is low. |
 | `dout` | digital output | Decision, 1 for a sent one |
 | `bit3` to `bit0` | digital inputs | Injector bits, from `selftest` |
 | `code3` to `code0` | digital inputs | Half-weight copy for the replica, from `selftest` |
@@ -161,27 +161,26 @@ Rejection of ripple on `vdd` at the TIA output at every corner at 1.62 V, from t
 
 ## Production test
 
-The self-test needs no light and no analog measurement. The tester supplies `vdd`, `vset`, `iref` and two clocks, runs `selftest` at two codes and reads `errors` and `done`.
+The self-test needs no light and no analog measurement. The tester supplies `vdd`, `vset`, `iref` and two clocks, runs `selftest` at code 12 and reads `errors` and `done`.
 
 **Power-up.** `vset` and `iref` may be present from the start. Ramp `vdd` from 0 V to its test level in 1 us, the ramp at which start-up was simulated (slower ramps were not simulated), and wait 10 us, the limit on the regulator's settling (6.4 us at the slowest corner). Hold `rst_n`, `enable` and `test` low during power-up.
 
 **Sources.** `vset` is 0.70 V from a source of 10 kOhm or less. The regulator's input is a gate, so it draws no current, but the source's noise appears twice over on `vreg`. `iref` is 5 uA into a pin that sits near 0.70 V, from a source of 20 MOhm or more, whose loss is then 0.7% of the current.
 
-**Clocks.** `clk` runs at 250 MHz. `clk_cmp` runs at the same frequency, and each of its rising edges comes 3.0 ns after a rising edge of `clk` (1.0 ns before the next one).
+**Clocks.** `clk` runs at 250 MHz. `clk_cmp` runs at the same frequency, and each of its rising edges comes 3.0 ns after a rising edge of `clk` (1.0 ns before the next one). The self-test was simulated at that phase alone, which leaves little room either way at the slow corner. There the comparator takes 583.5 ps from its clock edge to `dout` (`signoff run signoff/comparator.toml`, extracted), and `selftest` registers `dout` at the next `clk` edge, so a `clk_cmp` edge a few hundred picoseconds late fails good dies. An edge about half a nanosecond early fails them too, because the comparator's preamp then still holds the previous bit. The tester must therefore hold the phase at 3.0 ns within its edge accuracy, and the skew between its two clock channels counts against that.
 
-**Sequence.** For each code:
+**Sequence.**
 
 1. Raise `test` at least 3 us before `enable`. Entering test mode powers the replicas, a load step on `vreg` that moves it by up to 57.5 mV at fast. `vreg` settles within 2 mV and `ref` within 1 mV in 1.99 us at worst (`fast_highrc`, own bench `test_entry`, extracted).
 2. Hold `rst_n` low for at least three `clk` cycles with `enable` low and `code` set.
 3. Release `rst_n`, then assert `enable`.
 4. `done` is set 129 cycles after `enable`. Read `errors[7:0]` and `done` two cycles later, then lower `test`.
-5. After the last code, wait at least 2 us after lowering `test` before the channel receives light. Leaving test mode takes the replicas' load off `vreg`, which rises by up to 69.9 mV at fast, and `out` moves by up to 31.8 mV. `out` is back within 1 mV of its level in use in 1.51 us and `vreg` within 2 mV in 1.58 us at worst (`fast_highrc`, own bench `test_exit`, extracted).
+5. Wait at least 2 us after lowering `test` before the channel receives light. Leaving test mode takes the replicas' load off `vreg`, which rises by up to 69.9 mV at fast, and `out` moves by up to 31.8 mV. `out` is back within 1 mV of its level in use in 1.51 us and `vreg` within 2 mV in 1.58 us at worst (`fast_highrc`, own bench `test_exit`, extracted).
 
 | Step | Code | Test current | Pass | Fail |
 |---|---|---|---|---|
 | 1 | 12 | 60 uApp | `done` = 1 and `errors` = 0 | `done` = 0 after 140 cycles, or `errors` > 0 |
-| 2 | 1 | 5 uApp | recorded only | |
 
-Code 12 is the test. The second step runs the lowest code at which the channel made no error at any corner, code 1 (`make codes`, every corner without mismatch, worst margin 0.9 mV at fast). That record was made before the threshold path was drawn and the band limit came off `out`, and was not made again for this revision. Its error count is logged for each die and does not decide pass or fail, because at that code the margin is far inside the spread that mismatch gives (6.74 mV of threshold sigma at tt, `make mismatch`), so the count tells how far the die's own offset sits from the threshold rather than whether the die works. The test takes about 16 us per die, most of it the 10 us wait after power-up, the 3 us entry into test mode and the 2 us exit, and each code takes 135 cycles (0.54 us).
+Code 12 is the test, and no lower code is given. Code 1 makes errors at tt and at fast without mismatch (21 in the 127-bit period at each, `signoff sim signoff/kregfront.toml prbs --corner tt,fast --at code=1`, extracted), because the comparator needs more overdrive to decide a one right after a one than to follow a zero, so its count does not tell the die's offset. In that run every wrong decision is a one that follows a one, although `out` lies on the right side of `ref` at every sampling instant, by at least 3.4 mV for a one and 2.8 mV for a zero at fast. The test takes about 16 us per die, most of it the 10 us wait after power-up, the 3 us entry into test mode and the 2 us exit, and code 12 takes 135 cycles (0.54 us).
 
 **What the test does not cover.** The injector stands in for the photodiode, so the bond and the photodiode itself are not tested. The replica follows the main chain, so a transimpedance error common to both passes, and bandwidth is tested only as far as 250 Mb/s needs. Noise, sensitivity, supply rejection, the regulator's margins and load step, and the post-amplifier are not tested. The injector's absolute current is not measured, because the replica's copy scales with the same `iref`. The test runs at one supply and one temperature.
