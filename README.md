@@ -116,13 +116,13 @@ Longer records are make targets, run outside CI. `make crossings` runs each bloc
 
 The regulator's load step is an own bench, `ldo_step`, run on the schematic with `signoff sim signoff/kregfront.toml ldo_step --corner C`. With 0.1 to 5 mA in 100 ns it gives at most 120.5 mV of undershoot (`fast_highrc`) and 115.7 mV of overshoot (slow) at the five corners, and settles within 2 mV in up to 1.78 us, against an aim of 100 mV and 1 us that stays in the pending list. With 1 ns edges it gives up to 247 mV, recorded only. Entering test mode (own bench `test_entry`) moves `vreg` by up to 57.5 mV and settles within 2 mV in up to 1.99 us. Leaving it (own bench `test_exit`) moves `vreg` by up to 69.9 mV and `out` by up to 31.8 mV, and `out` is back within 1 mV in up to 1.51 us (`fast_highrc`, `vreg` within 2 mV in 1.58 us).
 
-`prbs`, the longest bench, takes 85.5 to 86.6 s of CPU on one core at tt with the drawn blocks from their merged extractions, against 55.2 to 57.2 s on the schematics, on an idle machine (KLU solver, reltol 1e-3). With Magic's one-device-a-finger extraction it took 275 s on the same machine. CI's CPU time is 31 to 35 times the schematic `prbs`'s, so on a machine where that takes 2 minutes CI would take about 63 to 69 core-minutes, against an aim of 60 that stays in the pending list.
+`prbs`, the longest bench, takes 85.5 to 86.6 s of CPU on one core at tt with the drawn blocks from their merged extractions, against 55.2 to 57.2 s on the schematics, on an idle machine (KLU solver, reltol 1e-3). With Magic's one-device-a-finger extraction it took 275 s on the same machine. CI's CPU time is 30 to 35 times the schematic `prbs`'s, so on a machine where that takes 2 minutes CI would take about 60 to 69 core-minutes, against an aim of 60 that stays in the pending list.
 
 Everything still open is in `signoff/pending`, which `make test` prints, each row with its best figure and the attempts made: the regulator's load-step aim, the two stretch rows (10 MHz ripple and sensitivity), the comparator's delay at slow and its bit memory, and the mismatch records that wait for the trimmed threshold. The design failures met so far, with their causes and fixes, are in `doc/design_notes.md`, and the cases of the reviews in `doc/design_review.rst`.
 
 ### Release
 
-`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. Three runs on this revision's circuits took 29.8, 37.8 and 33.4 core-minutes of CPU (user and system) and 5 min 23 s to 6 min 33 s. The schematic `prbs` at tt, timed on the same machine right after the first two, took 57.2 and 65.6 s of CPU. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
+`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. Three runs on this revision's circuits took 29.8, 37.8 and 33.4 core-minutes of CPU (user and system) and 5 min 23 s to 6 min 33 s. The schematic `prbs` at tt, timed on the same machine right after the first two, took 57.2 and 65.6 s of CPU. A fourth run, after changes to documents alone, on a slower machine with 8 cores, took 129.2 core-minutes and 22 min, and the schematic `prbs` at tt took 258 s of CPU right after it. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
 
 | Configuration | Verdict |
 |---|---|
