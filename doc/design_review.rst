@@ -290,7 +290,7 @@ benches named in the design notes.
      - serious
      - ``make merged`` extracts each drawn block flat with every capacitance and merges its parallel fingers into one device of the summed width with ``nf`` fingers, as the schematic has it. Every configuration simulates the drawn cells from those netlists (``extracted``), which signoff matches against the schematic and its own extraction.
      - ``prbs`` at tt timed against the schematic in one session; ``.ci/run``'s CPU time; the mismatch rows on both netlists.
-     - Partly met. ``prbs`` at tt took 85.5 s of CPU against 55.2 s on the schematics (1.55 to 1) on an idle machine, where Magic's own extraction had taken 275 s. The mismatch rows agree with Magic's own extraction within their sampling error (design notes, Simulation from merged extractions). ``.ci/run`` took 29.8 and 37.8 core-minutes in two runs on the machine where the schematic ``prbs`` took 57.2 and 65.6 s right after each, about 63 to 69 core-minutes scaled to a 2-minute machine against the aim of 60 (pending). CI was not run on a busy machine.
+     - Partly met. ``prbs`` at tt took 85.5 s of CPU against 55.2 s on the schematics (1.55 to 1) on an idle machine, where Magic's own extraction had taken 275 s. The mismatch rows agree with Magic's own extraction within their sampling error (design notes, Simulation from merged extractions). ``.ci/run`` took 29.8 and 37.8 core-minutes in two runs on the machine where the schematic ``prbs`` took 57.2 and 65.6 s right after each, and 129.2 core-minutes on a slower machine where it took 258 s, about 60 to 69 core-minutes scaled to a 2-minute machine against the aim of 60 (pending). CI was not run on a busy machine.
    * - Z3
      - In use the comparator's clock still ran: only the preamp's bias stopped, the preamp outputs swung with no bias, and 2.03 mV pp of clock kick reached ``out`` every period at tt.
      - serious

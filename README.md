@@ -122,7 +122,7 @@ Everything still open is in `signoff/pending`, which `make test` prints, each ro
 
 ### Release
 
-`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. Three runs on this revision's circuits took 29.8, 37.8 and 33.4 core-minutes of CPU (user and system) and 5 min 23 s to 6 min 33 s. The schematic `prbs` at tt, timed on the same machine right after the first two, took 57.2 and 65.6 s of CPU. A fourth run, after changes to documents alone, on a slower machine with 8 cores, took 129.2 core-minutes and 22 min, and the schematic `prbs` at tt took 258 s of CPU right after it. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
+`.ci/run` was run in a fresh clone with the project's shared documents beside it and an empty HOME, on a machine with 8 cores and nothing else of ours running. Three runs on this revision's circuits took 29.8, 37.8 and 33.4 core-minutes of CPU (user and system) and 5 min 23 s to 6 min 33 s. The schematic `prbs` at tt, timed on the same machine right after the first two, took 57.2 and 65.6 s of CPU. It was also run in a clone with nothing beside it. Both exited 0, and the first printed:
 
 | Configuration | Verdict |
 |---|---|
@@ -132,6 +132,8 @@ Everything still open is in `signoff/pending`, which `make test` prints, each ro
 | `signoff/replica.toml` | SIGNOFF PASS replica: 5 passed |
 | `signoff/tia_buffer.toml` | SIGNOFF PASS tia_buffer: 5 passed |
 | `signoff/tia_core.toml` | SIGNOFF PASS tia_core: 6 passed |
+
+A fourth run, after changes to documents alone, took 129.2 core-minutes and 22 min on a slower machine with 8 cores, where the schematic `prbs` at tt took 258 s of CPU right after it, and printed the same verdicts.
 
 The three passed items of the channel are the lock, every row at five corners, and the six planted faults. `signoff run --release` was not run for this revision, and the comparator's configuration, with its delay open, could not pass it.
 

@@ -117,7 +117,7 @@ The self-test needs no light and no analog measurement. The tester supplies `vdd
 
 **Sources.** `vset` is 0.70 V from a source of 10 kOhm or less. The regulator's input is a gate, so it draws no current, but the source's noise appears twice over on `vreg`. `iref` is 5 uA into a pin that sits near 0.70 V, from a source of 20 MOhm or more, whose loss is then 0.7% of the current.
 
-**Clocks.** `clk` runs at 250 MHz. `clk_cmp` runs at the same frequency, and each of its rising edges comes 3.0 ns after a rising edge of `clk` (1.0 ns before the next one). The self-test was simulated at that phase alone, which leaves little room either way at the slow corner. There the comparator takes 583.5 ps from its clock edge to `dout` (`signoff run signoff/comparator.toml`, extracted), and `selftest` registers `dout` at the next `clk` edge, so a `clk_cmp` edge a few hundred picoseconds late fails good dies. An edge about half a nanosecond early fails them too, because the comparator's preamp then still holds the previous bit. The tester must therefore hold the phase at 3.0 ns within its edge accuracy, and the skew between its two clock channels counts against that.
+**Clocks.** `clk` runs at 250 MHz. `clk_cmp` runs at the same frequency, and each of its rising edges comes 3.0 ns after a rising edge of `clk` (1.0 ns before the next one). The self-test was simulated at that phase alone, which leaves little room either way at the slow corner. There the comparator takes 583.5 ps from its clock edge to `dout` (`signoff run signoff/comparator.toml`, extracted), and `selftest` registers `dout` at the next `clk` edge, so a `clk_cmp` edge a few hundred picoseconds late fails good dies. An edge about half a nanosecond early fails them too, because the comparator's preamp then still holds the previous bit. These offsets come from a run of the channel at slow with the edge moved (drawn blocks extracted), which is not among the project's benches. The tester must therefore hold the phase at 3.0 ns within its edge accuracy, and the skew between its two clock channels counts against that.
 
 **Sequence.**
 

@@ -49,7 +49,7 @@ Magic extracts one transistor a finger, so the channel with its six drawn blocks
 
 With the merged netlists `prbs` at tt took 98.5 s of CPU against 67.5 s on the schematics (1.46 to 1, and 1.42 in a second pair), where Magic's own extraction took 422.8 s in the same session (6.26 to 1, the machine about half loaded). Its margins at tt agree with Magic's own extraction within 0.002 mV (47.718 and 51.328 mV against 47.720 and 51.327 mV). Nets that the layout labels keep their labels, and the others take the schematic's name where the two transistor graphs give one net a class on each side, so the benches' probes of inner nets (`dump` in the injector, `stage1` and `stage2` in the core) still find them.
 
-**CI's time.** `bash .ci/run` in a fresh clone on a machine with 8 cores took 5 min 23 s and 29.8 core-minutes (user and system, `/usr/bin/time`), and the schematic `prbs` at tt took 57.2 s of CPU on the same machine right after it (86.6 s on the merged extractions, 1.51 to 1). A second run, after changes to documents and a test only, took 6 min 33 s and 37.8 core-minutes, with 65.6 s for the schematic `prbs` right after it, so the machine itself ran about 15% slower. A third, after two bench comments changed, took 33.4 core-minutes. The last CI recorded before this revision, on Magic's one-device-a-finger extraction, took 106 core-minutes on another machine, whose schematic `prbs` time was not recorded. CI is 31 to 35 times the schematic `prbs` here, so on a machine where the schematic `prbs` takes 2 minutes it would take about 63 to 69 core-minutes, against an aim of 60. The whole channel's `signoff run` takes most of it. In the first CI run of this revision its run folders give 685 s for the 65 `decision` runs, 456 s for the five `prbs` runs, 218 s for `power` and 157 s for `in_use`; the last two then went from 20 ps steps to 100 and 50 ps with the same figures (94 and 92 s for five corners in `signoff sim`), and CI fell from 35.9 to 29.8 core-minutes. CI was not run on a busy machine.
+**CI's time.** `bash .ci/run` in a fresh clone on a machine with 8 cores took 5 min 23 s and 29.8 core-minutes (user and system, `/usr/bin/time`), and the schematic `prbs` at tt took 57.2 s of CPU on the same machine right after it (86.6 s on the merged extractions, 1.51 to 1). A second run, after changes to documents and a test only, took 6 min 33 s and 37.8 core-minutes, with 65.6 s for the schematic `prbs` right after it, so the machine itself ran about 15% slower. A third, after two bench comments changed, took 33.4 core-minutes. The last CI recorded before this revision, on Magic's one-device-a-finger extraction, took 106 core-minutes on another machine, whose schematic `prbs` time was not recorded. A fourth, after changes to documents alone, took 22 min and 129.2 core-minutes on a slower machine with 8 cores, whose schematic `prbs` at tt took 258 s of CPU right after it, so there CI went past 120 core-minutes. CI is 30 to 35 times the schematic `prbs` on both machines, so on a machine where the schematic `prbs` takes 2 minutes it would take about 60 to 69 core-minutes, against an aim of 60. The whole channel's `signoff run` takes most of it. In the first CI run of this revision its run folders give 685 s for the 65 `decision` runs, 456 s for the five `prbs` runs, 218 s for `power` and 157 s for `in_use`; the last two then went from 20 ps steps to 100 and 50 ps with the same figures (94 and 92 s for five corners in `signoff sim`), and CI fell from 35.9 to 29.8 core-minutes. CI was not run on a busy machine.
 
 **The kit's width shift follows the total width.** The kit shifts each corner's threshold by a term in 1/W, and for a device with `nf` it takes W as the device's total width. Magic's one-device-a-finger netlist gave each finger its own width, so at slow and fast the drawn blocks now simulate as their schematics do. The largest moves in the blocks' own rows are the buffer's gain at slow (-1.956 against -1.874 V/V, whose limit is -2.0), the replica's transimpedance error at slow (2.95% against -0.38%) and the core's bandwidth at slow (544.5 against 530.9 MHz). At tt nothing moves by more than 0.2 MHz or 0.001 dB. The silicon's fingers are narrow, so the one-device-a-finger netlist may be the closer of the two at the slow and fast corners, and the kit's models do not say which is right. The core and its replica are merged alike, so the threshold still tracks.
 
